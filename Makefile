@@ -5,14 +5,15 @@ TT_LIB := $(LIBDIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 export TMPDIR := /tmp
 
 RTL := rtl/prism_sar.sv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERT_LOG = build/signoff/prism.sim.convert/spec/convert/$(1)/command.log
 
-.PHONY: all build deps test unit signoff typical convert calibrate model layout review clean
+.PHONY: all build deps test unit signoff standin typical convert calibrate model layout review mismatch clean
 
 all: build
 
 # BUILD FROM SOURCE
-build: build/rtl/prism_sar_cosim.vvp build/rtl/prism_sar_gates.spice
+build: build/rtl/prism_sar_cosim.vvp build/rtl/prism_sar_gates.spice build/layout/prism_cdac.gds
 
 build/rtl/prism_sar_cosim.vvp: $(RTL) rtl/prism_sar_cosim.sv
 	mkdir -p $(@D)
@@ -34,9 +35,26 @@ test: deps build unit signoff
 unit: deps
 	$(PYTHON) -m pytest -q
 
+# The stand-in for the function rows runs beside the sign-off (signoff/pending says why)
 signoff: build
-	@status=0; signoff run signoff/prism.toml -j $$(nproc) || status=$$?; \
+	@status=0; \
+	$(MAKE) --no-print-directory standin > build/standin.log 2>&1 & standin=$$!; \
+	for config in $(CONFIGS); do \
+	    echo "=== signoff run $$config"; signoff run $$config -j $$(nproc) || status=$$?; \
+	done; \
+	wait $$standin || status=1; \
+	echo "=== stand-in: the convert bench on the DAC's schematic at tt"; cat build/standin.log; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
+
+# STAND-IN FOR THE FUNCTION ROWS: RAW ERROR AT NOMINAL TRIMS ON THE DAC'S SCHEMATIC, AT TT
+STANDIN_LOG := build/standin/spec/convert/tt/command.log
+
+standin: build
+	signoff sim signoff/prism.toml convert --corner tt --schematic --out build/standin || true
+	@awk '/^raw_error_lsb = / { found = 1; value = $$3 } \
+	    END { if (!found) { print "stand-in: no raw_error_lsb in $(STANDIN_LOG)"; exit 1 } \
+	          printf "stand-in: raw error %s LSB at nominal trims, on the DAC schematic at tt (at most 16)\n", value; \
+	          exit !(value + 0 <= 16) }' $(STANDIN_LOG)
 
 # USER TARGETS
 typical: build
@@ -51,9 +69,11 @@ calibrate model:
 	@echo "make $@: the Python model of the converter is not built yet (signoff/pending: prism:model)" >&2
 	@exit 1
 
-layout:
-	@echo "make layout: the drawn capacitor DAC is not built yet (signoff/pending: prism:layout)" >&2
-	@exit 1
+layout: build/layout/prism_cdac.gds
+
+# the script also redraws layout/prism_cdac.png, the committed picture of the array
+build/layout/prism_cdac.gds: layout/prism_cdac.py
+	$${PYTHON_EXE:-python3} layout/prism_cdac.py
 
 # DESIGN-REVIEW RUNS, LONGER THAN CI; EACH LOG IS KEPT UNDER build/review
 REVIEW_RUNS := channel:tt,ss_m20,ss_85,sf_m20,ff_85 startup:tt,sf_m20,ff_85 rail_z:tt,ss_m20,ff_85 \
@@ -67,6 +87,38 @@ review: build
 	    echo "== $$bench at $$corners"; \
 	    signoff sim signoff/prism.toml $$bench --corner $$corners 2>&1 | tee build/review/$$bench.log; \
 	done
+
+# MISMATCH: THE CONVERT BENCH AT TT OVER EIGHT FIXED SEEDS, ONE RUN A CORE; EACH LOG IS KEPT UNDER build/mismatch
+mismatch: build
+	signoff sim review/mismatch.toml convert --corner tt -j $$(nproc) --out build/mismatch 2>&1 | tee build/mismatch.log
+	@for seed in 1 2 3 4 5 6 7 8; do \
+	    log=build/mismatch/spec/convert/tt_sample_$$seed/command.log; \
+	    [ -s $$log ] || { echo "make mismatch: seed $$seed left no log ($$log)" >&2; exit 1; }; \
+	    grep -q "^transfer_error_lsb" $$log || { echo "make mismatch: seed $$seed did not finish ($$log)" >&2; exit 1; }; \
+	    printf "seed %s: " $$seed; \
+	    grep -E "^(vrefm_trim|rcal_trim|raw_error_lsb|code_span|transfer_error_lsb) =" $$log | tr '\n' ' '; echo; \
+	done
+
+# CROSSED CORNERS, OUTSIDE CI: EACH BLOCK'S SHORTEST BENCH AT THE CROSSINGS OF review/crossed.toml
+# A run that fails to simulate fails the target after the others have run; each log is kept under CROSSED_OUT.
+CROSSED_RUNS := channel:ss_m20_h55,ff_85_l,ss_m20_rclow,ff_85_rchigh,sf_85,fs_m20,fs_85 \
+	startup:ss_m20_h55,ff_85_l,ss_m20_rclow,ff_85_rchigh,sf_85,fs_m20,fs_85 \
+	switch_ron:ff_85_l,ss_m20_rclow,ff_85_rchigh,sf_85,fs_m20,fs_85 \
+	cmp_decision:ff_85_l,ss_m20_rclow,ff_85_rchigh refbuf_pm:ff_85_l,ss_m20_rclow,ff_85_rchigh \
+	rail_z:ff_85_l,ss_m20_rclow,ff_85_rchigh
+CROSSED_JOBS ?= 2
+CROSSED_OUT ?= build/crossed
+
+.PHONY: crossed
+crossed:
+	mkdir -p $(CROSSED_OUT)
+	@status=0; for run in $(CROSSED_RUNS); do \
+	    bench=$${run%%:*}; corners=$${run#*:}; \
+	    echo "== $$bench at $$corners"; \
+	    signoff sim review/crossed.toml $$bench --corner $$corners -j $(CROSSED_JOBS) \
+	        --out $(CROSSED_OUT)/$$bench > $(CROSSED_OUT)/$$bench.log 2>&1 || status=1; \
+	    cat $(CROSSED_OUT)/$$bench.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build

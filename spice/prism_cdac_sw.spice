@@ -75,21 +75,22 @@ XLSR RST_TOP grst grstb VDD VDDH VSS prism_ls5 $ VDDH gate drive for the reset s
 XSR TOP grst VREFM VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 0.14 kOhm at ss_85: TOP settles to VREFM within one cycle after the preset step; its fixed injection is trimmed out
 
 * WIRE LOADS
-CWA8 B8A VSS 60f $ bottom-plate route, estimate
-CWB8 B8B VSS 60f $ bottom-plate route, estimate
-CWA7 B7A VSS 40f $ bottom-plate route, estimate
-CWB7 B7B VSS 40f $ bottom-plate route, estimate
-CWA6 B6A VSS 30f $ bottom-plate route, estimate
-CWB6 B6B VSS 30f $ bottom-plate route, estimate
-CWA5 B5A VSS 20f $ bottom-plate route, estimate
-CWB5 B5B VSS 20f $ bottom-plate route, estimate
-CWA4 B4A VSS 10f $ bottom-plate route, estimate
-CWB4 B4B VSS 10f $ bottom-plate route, estimate
-CWA3 B3A VSS 10f $ bottom-plate route, estimate
-CWB3 B3B VSS 10f $ bottom-plate route, estimate
-CWA2 B2A VSS 10f $ bottom-plate route, estimate
-CWB2 B2B VSS 10f $ bottom-plate route, estimate
-CWA1 B1A VSS 10f $ bottom-plate route, estimate
-CWB1 B1B VSS 10f $ bottom-plate route, estimate
-CW0 B0 VSS 10f $ bottom-plate route, estimate
+* The drawn array carries each bottom plate's route inside it; only the short drop to the switch is left here
+CWA8 B8A VSS 5f $ pin at the array's edge to the switch, estimate
+CWB8 B8B VSS 5f $ pin at the array's edge to the switch, estimate
+CWA7 B7A VSS 5f $ pin at the array's edge to the switch, estimate
+CWB7 B7B VSS 5f $ pin at the array's edge to the switch, estimate
+CWA6 B6A VSS 5f $ pin at the array's edge to the switch, estimate
+CWB6 B6B VSS 5f $ pin at the array's edge to the switch, estimate
+CWA5 B5A VSS 5f $ pin at the array's edge to the switch, estimate
+CWB5 B5B VSS 5f $ pin at the array's edge to the switch, estimate
+CWA4 B4A VSS 5f $ pin at the array's edge to the switch, estimate
+CWB4 B4B VSS 5f $ pin at the array's edge to the switch, estimate
+CWA3 B3A VSS 5f $ pin at the array's edge to the switch, estimate
+CWB3 B3B VSS 5f $ pin at the array's edge to the switch, estimate
+CWA2 B2A VSS 5f $ pin at the array's edge to the switch, estimate
+CWB2 B2B VSS 5f $ pin at the array's edge to the switch, estimate
+CWA1 B1A VSS 5f $ pin at the array's edge to the switch, estimate
+CWB1 B1B VSS 5f $ pin at the array's edge to the switch, estimate
+CW0 B0 VSS 5f $ pin at the array's edge to the switch, estimate
 .ends prism_cdac_sw

@@ -63,7 +63,7 @@ CI took 15 to 24 minutes for `make test` on 8 cores: 897 s, 1425 s (the run abov
 runs of the same day, each sharing the cores with a long design-review run. The third, on commit
 3f59f6d, gave the same figures. The whole-circuit convert bench
 is the longest part: three transient runs of eight conversions each at every corner. What is still
-open is listed in `signoff/pending`, and the design review's tests are in `docs/review.md`.
+open is listed in `signoff/pending`, and the design review's tests are in `doc/design_review.rst`.
 
 ## Commands
 
