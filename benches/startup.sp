@@ -30,9 +30,15 @@ XLN line top 0 vddh 0 prism_line
 CDAC top 0 12p $ DAC top plate with S_RST's junction and the comparator's input; S_RST is off without VDD
 
 .control
-save v(top) i(vipix) v(vddh) v(xch.ens) v(xch.enc) v(xch.ensb)
+save v(top) i(vipix) i(vddh) v(vddh) v(xch.ens) v(xch.enc) v(xch.ensb)
+* Every case prints TOP's peak (top_max_v) and the peak current through the PIX pin in either
+* direction, from the initial state on (ipix_max_ua). The test passes in a case when TOP stays below
+* 1.8 V and the PIX current below 1 uA. dr7_failures counts the cases that miss either.
+
 * CASE 1: VDD ABSENT, VDDH RAMPED IN 1 us AND IN 100 us, PIX AT 4.0 V FROM THE START
-* Both switches held off: en_max_v (S_SAMP's and S_CH's nfet gates) near 0, enb_drop_max_v (S_SAMP's pfet gate below VDDH) near 0.
+* The nfet gates of S_SAMP and S_CH stay near 0 (en_max_v). While VDDH is below PIX, S_SAMP's pfet,
+* whose well follows PIX, may conduct and charge Cs, and its channel slows its gate (enb_drop_max_v
+* is how far the gate lags VDDH). S_CH stays off, so TOP stays low.
 alterparam tr=1u
 reset
 tran 1n 3u 0 5n
@@ -43,13 +49,14 @@ let en_max_v = (ens_max + enc_max + abs(ens_max - enc_max))/2
 echo "en_max_v = $&en_max_v"
 let enbd = v(vddh) - v(xch.ensb)
 meas tran enb_drop_max_v max enbd
-meas tran ipixm max i(vipix)
+let ipix = abs(i(vipix))
+meas tran ipixm max ipix
 let ipix_max_ua = ipixm*1e6
 echo "ipix_max_ua = $&ipix_max_ua"
-meas tran ipixe avg i(vipix) from=2.5u to=3u
-let ipix_end_ua = ipixe*1e6
-echo "ipix_end_ua = $&ipix_end_ua"
+let miss = ((top_max_v ge 1.8) + (ipix_max_ua ge 1)) ge 1
+set miss1 = "$&miss"
 destroy all
+
 alterparam tr=100u
 reset
 tran 50n 102u 0 200n
@@ -60,37 +67,63 @@ let en_max_v = (ens_max + enc_max + abs(ens_max - enc_max))/2
 echo "en_max_v = $&en_max_v"
 let enbd = v(vddh) - v(xch.ensb)
 meas tran enb_drop_max_v max enbd
-meas tran ipixm max i(vipix)
+let ipix = abs(i(vipix))
+meas tran ipixm max ipix
 let ipix_max_ua = ipixm*1e6
 echo "ipix_max_ua = $&ipix_max_ua"
+let miss = ((top_max_v ge 1.8) + (ipix_max_ua ge 1)) ge 1
+set miss2 = "$&miss"
 destroy all
+
 * CASE 1 WITHIN THE DATASHEET: PIX NEVER ABOVE VDDH + 0.3 V
+* S_SAMP's well floats here (PIX and VDDH within a threshold of each other), so this case checks that it
+* follows them without a forward-biased junction.
 alterparam pixds=1
 alterparam tr=1u
 reset
 tran 1n 3u 0 5n
 meas tran top_max_v max v(top)
-meas tran ipixm max i(vipix)
-let ipix_max_ds_ua = ipixm*1e6
-echo "ipix_max_ds_ua = $&ipix_max_ds_ua"
+let ipix = abs(i(vipix))
+meas tran ipixm max ipix
+let ipix_max_ua = ipixm*1e6
+echo "ipix_max_ua = $&ipix_max_ua"
+let miss = ((top_max_v ge 1.8) + (ipix_max_ua ge 1)) ge 1
+set miss3 = "$&miss"
 destroy all
+
 alterparam tr=100u
 reset
 tran 50n 102u 0 200n
 meas tran top_max_v max v(top)
-meas tran ipixm max i(vipix)
-let ipix_max_ds_ua = ipixm*1e6
-echo "ipix_max_ds_ua = $&ipix_max_ds_ua"
+let ipix = abs(i(vipix))
+meas tran ipixm max ipix
+let ipix_max_ua = ipixm*1e6
+echo "ipix_max_ua = $&ipix_max_ua"
+let miss = ((top_max_v ge 1.8) + (ipix_max_ua ge 1)) ge 1
+set miss4 = "$&miss"
 destroy all
-* CASE 2: VDD UP, VDDH HELD AT 0, PIX AT 4.0 V: CURRENT FROM PIX INTO VDDH THROUGH S_SAMP'S PFET WELL
+
+* CASE 2: VDD UP, VDDH HELD AT 0, PIX AT 4.0 V
+* ivddh_in_ua is the peak current into the VDDH pin, which only PIX can feed here.
 alterparam pixds=0
 alterparam tr=1u
 alterparam rev=1
 reset
 tran 1n 3u 0 5n
 meas tran top_max_v max v(top)
-meas tran ipixv avg i(vipix) from=2.5u to=3u
-let ipix_vddh_ua = ipixv*1e6
-echo "ipix_vddh_ua = $&ipix_vddh_ua"
+let ipix = abs(i(vipix))
+meas tran ipixm max ipix
+let ipix_max_ua = ipixm*1e6
+echo "ipix_max_ua = $&ipix_max_ua"
+meas tran ivddhm max i(vddh)
+let ivddh_in_ua = ivddhm*1e6
+echo "ivddh_in_ua = $&ivddh_in_ua"
+let miss = ((top_max_v ge 1.8) + (ipix_max_ua ge 1)) ge 1
+set miss5 = "$&miss"
+destroy all
+
+setplot const
+let dr7_failures = $miss1 + $miss2 + $miss3 + $miss4 + $miss5
+echo "dr7_failures = $&dr7_failures"
 .endc
 .end

@@ -1,0 +1,62 @@
+# Crossed corners
+
+The five locked corners pair slow devices with low supplies and fast devices with high supplies. The
+specification's ranges (VDD 1.62 to 1.98 V, VDDH 4.5 to 5.5 V, -20 to 85 C) also allow the crossings
+below, which we run outside CI with `make crossed`. They are defined in `review/crossed.toml`, which
+includes the project's configuration and adds corners, so every bench is the one that CI runs.
+
+| crossing | process | VDD (V) | VDDH (V) | temp (C) | passives | aimed at |
+|---|---|---|---|---|---|---|
+| ss_m20_h55 | ss | 1.62 | 5.5 | -20 | high | slow and cold with VDDH high: level-shifter contention |
+| ff_85_l | ff | 1.62 | 4.5 | 85 | low | fast and hot at the low supplies |
+| ss_m20_rclow | ss | 1.62 | 4.5 | -20 | low | slow devices against low resistors and capacitors |
+| ff_85_rchigh | ff | 1.98 | 5.5 | 85 | high | fast devices against high resistors and capacitors |
+| sf_85 | sf | 1.62 | 5.5 | 85 | typical | switches and level shifters, slow nfet |
+| fs_m20 | fs | 1.62 | 4.5 | -20 | typical | switches and level shifters, slow pfet |
+| fs_85 | fs | 1.62 | 4.5 | 85 | typical | switches and level shifters, slow pfet, hot |
+
+Each block runs its shortest bench that checks the row in question. The skewed corners run only for the
+switches and level shifters (`channel`, `startup`, `switch_ron`). For the comparator, the buffers and
+the reference path the worst slow and cold supplies are VDD 1.62 V, and VDDH does not reach them, so
+that crossing is the locked ss_m20 and is not run again. For the DAC switches the locked ss_m20
+(1.62 V, VDDH 4.5 V) is already the worst slow and cold case. The skewed corners keep typical
+passives, as sf_m20 does. The sf corners take VDDH high for contention in the level shifters, and the
+fs corners take it low for the pfet halves of S_SAMP and the level shifters' pull-up.
+
+## Results
+
+Every figure is from the schematic, with estimated wire loads. A dash means that the bench was not run
+at that crossing, for the reasons above.
+
+| block | figure | limit or budget | ss_m20_h55 | ff_85_l | ss_m20_rclow | ff_85_rchigh | sf_85 | fs_m20 | fs_85 | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| prism_tg5 (S_SAMP) | ron_samp_max_ohm | <= 2000 | 1082 | 1413 | 1401 | 1081 | 1153 | 1263 | 1545 | pass |
+| prism_channel (S_CH) | tau_share_ns | <= 1.5 | 0.718 | 0.767 | 0.620 | 0.884 | 0.768 | 0.731 | 1.010 | pass |
+| prism_channel | bow_lsb | <= 0.3 | 0.075 | 0.105 | 0.133 | 0.076 | 0.136 | 0.134 | 0.160 | pass |
+| prism_ls5, non-overlap | t_nov_ns, smaller of two | >= 3 | 5.25 | 5.55 | 5.03 | 4.12 | 7.05 | 6.27 | 6.54 | pass |
+| front end start-up (DR-7) | ipix_max_ua, worst case | < 1 | 0.604 | 0.407 | 0.540 | 0.436 | 0.675 | 0.452 | 0.353 | pass |
+| front end start-up (DR-7) | top_max_v, worst case | < 1.8 | 0.004 | 0.018 | 0.004 | 0.018 | 0.017 | 0.002 | 0.016 | pass |
+| prism_cdac_sw, bit 256 | ron_msb_t/b_ohm, larger | <= 952 | - | 580 | 618 | 580 | 718 | 603 | 685 | pass |
+| prism_cdac_sw, bit 16 | ron_bit16_t/b_ohm, larger | <= 15200 | - | 6183 | 7275 | 6183 | 7929 | 5570 | 6486 | pass |
+| prism_cdac_sw, S_RST | ron_rst_ohm | <= 400 | - | 127 | 97 | 111 | 111 | 98 | 138 | pass |
+| prism_comparator | t_decision_ns, larger | <= 12 | - | 1.11 | 1.46 | 0.58 | - | - | - | pass |
+| prism_refbuf_n, prism_refbuf_p | pm_deg, smallest | >= 55 | - | 79.8 | 80.8 | 78.6 | - | - | - | pass |
+| prism_ladder, prism_mux32 | smallest vrefm / rcal step (mV) | monotonic (> 0) | - | 3.96 / 0.98 | 3.96 / 0.99 | 3.96 / 0.98 | - | - | - | pass |
+| prism_refdrv, DAC rails | zpeak_t/b_ohm, larger | no resonance, a few ohms | - | 4.37 | 4.06 | 5.56 | - | - | - | pass |
+
+The DAC switch budgets are the time constant of 2.5 ns on the switched half at cap high (2.63 pF for
+bit 256, 164 fF for bit 16). The start-up figures are the worst of the bench's five cases, and
+`dr7_failures` was 0 at every crossing. The rail impedance is largest at the lower edge of the band
+(1.02 MHz) at every crossing, so it only falls across the band and shows no resonance. Its 5.56 Ohm
+at ff_85_rchigh is above the 4.4 to 5.1 Ohm of the locked corners.
+
+## Runs
+
+`make crossed CROSSED_OUT=build/work/frontend/crossed`, run from 03:22 to 03:50 UTC on 2026-12-20,
+which runs `signoff sim review/crossed.toml BENCH --corner CROSSINGS -j 2` for each bench. Every block
+was as in commit 17ba91f except for three working copies:
+- the front end, with S_SAMP's well switched to the higher of PIX and VDDH, and its start-up bench
+- the comparator, another change in progress, as saved at 03:26 UTC, with its `cmp_decision` bench
+- the `refbuf_pm` bench
+
+The comparator and buffer figures must be taken again once those changes land.
