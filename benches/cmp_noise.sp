@@ -19,7 +19,7 @@ VDDC vddc 0 {vdd}
 VDDL vddl 0 {vdd}
 
 VR14 vr14s 0 1.4
-RR14 vr14s vr14 1k noisy=0
+RR14 vr14s vr14 100 noisy=0
 XBIAS vr14 ibias ibt ibm ibb vddl 0 prism_bias
 RBT ibt vddl 1k noisy=0
 RBM ibm vddl 1k noisy=0

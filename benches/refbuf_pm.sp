@@ -9,7 +9,7 @@ refbuf_pm: loop gain of the three reference buffers under their full load (Rs, p
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 VREF vref 0 1.4
-RREF vref vref14 1k
+RREF vref vref14 100
 XBIAS vref14 icmp ibt ibm ibb vdd 0 prism_bias
 XMCMP icmp icmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the comparator's bias diode
 

@@ -54,9 +54,9 @@ made them, and a finding whose test is not built yet says so.
    * - DR-7
      - one supply missing at power-up put the pixel voltage on TOP
      - high
-     - prism_ls5 holds its switch off without VDD; S_CH and the stubs are nfets only; supply order and PIX <= VDDH + 0.3 V in the datasheet
+     - prism_ls5 holds its switch off without VDD; S_CH and the stubs are nfets only; S_SAMP's pfet well is switched to the higher of PIX and VDDH, and tied to VDDH while the switch conducts; supply order and PIX <= VDDH + 0.3 V while sampling in the datasheet
      - ``startup`` bench at tt, sf_m20, ff_85: VDDH ramped in 1 us and 100 us with VDD at 0 and PIX at 4.0 V; the reverse order
-     - TOP at most 8.6 mV against 1.8 V. Current from PIX: 5.0 to 5.1 mA while VDDH is below PIX, through S_SAMP's pfet well: FAILS the test as written (listed in the pending list); with PIX held at VDDH + 0.3 V it is at most 0.086 uA. Reverse order: 5.0 mA into VDDH, outside the datasheet's supply order
+     - ``dr7_failures`` 0 at tt, ss_m20, ss_85, sf_m20 and ff_85 and at the seven crossings (TOP at or above 1.8 V, or more than 1 uA from PIX, in any case). TOP at most 17.9 mV (ff_85). Peak current from PIX at most 0.78 uA (sf_m20, the charging of the well's capacitor on the 1 us ramp) and at most 0.016 uA on the 100 us ramp; reverse order at most 0.0034 uA. Before the well switch the same deck gave 5.0 mA from PIX
    * - DR-8
      - no corner was slow and hot
      - medium

@@ -60,7 +60,7 @@ Each entry is a failure met while building the converter: what was seen, why, an
 
 - Symptom: the MSB-step bench left 0.146 mV on TOP at the next rising edge at ss_m20 for the step to VREFT (0.141 mV with the wider reset switch of a later note), against 0.036 mV at tt and a budget of 0.15 mV.
 - Cause: not the switches. The bottom plate of bit 256 is within 0.03 mV of VREFT 16 ns after the edge, and 40 % wider VREFT pfets changed nothing. TOP first overshoots by 2.6 mV and then creeps back with a time constant near 10 ns: the 190 mV step drives the comparator's preamplifier into its clamps, and the charge that its input pair's gate-drain capacitance pulls onto the floating TOP node returns only as the clamped outputs recover.
-- Fix: none yet. The figure meets its budget by 0.009 mV. Cascoding the preamplifier's input pair would take this charge off TOP and is the first change to try in the comparator.
+- Fix: at first none, with the figure 0.009 mV inside its budget. The input pair's charge turned out not to be the cause; the cause was the comparator's tail bias, and its fix is under "The comparator's tail bias held a memory of the MSB step".
 
 ## The top plate kept a memory of the previous code at ss_85
 
@@ -73,3 +73,21 @@ Each entry is a failure met while building the converter: what was seen, why, an
 - Symptom: the mid-scale bench reported codes 510 to 513 as not spanned, at both trims, after the reset switch was widened.
 - Cause: the ramp was placed around 2.000 V for the raw offset of +1.4 LSB that tt had shown before; the wider reset switch moved it to -2.6 LSB, so the ramp covered codes 505 to 511.
 - Fix: the bench first converts one probe input and centres the ramp on the code it gives, so the ramp follows whatever offset the circuit has.
+
+## The comparator's tail bias held a memory of the MSB step
+
+- Symptom: after the MSB step, TOP crept by 0.141 mV between the next rising edge and its final level at ss_m20 (0.086 mV at ss_85) in the MSB-step bench, against 0.15 mV. The comparator alone on a floating 13 pF node, stepped by 186 mV through a capacitor, crept by 0.156 mV at ss_m20, so the DAC and the rails played no part.
+- Cause: the preamplifier's tail rather than the input pair's gate-drain capacitance. The step lifts the tail by 0.1 V, and the gate-drain capacitance of the 160 um tail device kicks its gate (nbias) up by 3.4 mV. nbias, with about a picofarad of gate on a 10 uA diode, recovered with a time constant near 8 ns at ss_m20. The tail current followed it back, and so did the charge that the input pair holds on TOP. With nbias held on an ideal 1 uF the creep was 0.001 mV. A cascoded input pair with an ideal cascode bias still left 0.129 mV, because the overloaded side's output is clamped to 0.45 V and leaves the cascode no headroom at 1.62 V.
+- Fix: the tail device is 80/1 um instead of 160/1 um, and its diode carries 20 uA instead of 10 uA. The kick is smaller and nbias recovers with a time constant near 3 ns. The tail current, and with it the gain, noise and decision time, is kept. The MSB-step bench now leaves at most 0.0033 mV at every corner it runs (ss_85 included), and the comparator draws 10 uA more from VDD.
+
+## The extracted DAC converts 2.9 % short of the schematic
+
+- Symptom: with the drawn DAC in the converter, the convert bench at tt gave codes 64 and 938.5 at the calibration inputs at nominal trims (62 and 962 ideal), a raw gain error of -2.83 % and a raw error of 23.5 LSB against 3.0 LSB on the DAC's schematic. After calibration (rcal 5, vrefm 13) the code span was 998.9 codes and the transfer error 1.0 LSB.
+- Cause: the extracted unit is 20.19 fF at tt against the kit model's 19.59 fF. Magic adds about 0.6 fF a unit of met4-to-met3 coupling between TOP's strap and the bottom plate, most of it inside the capm outline. Magic's sky130A rules keep capm on a plane of its own, outside the metal stack, so it never shields met4 from met3. In silicon capm lies between the two and carries TOP's potential, so there is no such coupling there. Cs is still a schematic of the same unit, so only one side of the Cs to Cdac ratio carries the over-count.
+- Fix: none in the circuit, because the layout is right and sizing Cs to an extraction artefact would put the silicon 3 % off. The function rows stay open with a reason that starts with 'tool:', and a stand-in (make standin, part of make test) runs the convert bench on the DAC's schematic at tt and holds its raw error to 16 LSB. The trims still reach the extracted DAC's gain with 5 rcal steps to spare at tt. Drawing Cs from the same unit cell will put the same over-count on both sides of the ratio.
+
+## The pixel drove 5 mA into VDDH at power-up
+
+- Symptom: in the start-up bench, with PIX at 4.0 V while VDDH ramped from 0 and VDD stayed at 0, 5.0 mA flowed from PIX at tt. The reverse order (VDD up, VDDH at 0) gave the same current into VDDH.
+- Cause: S_SAMP's pfet had its n-well on VDDH, so its junction at PIX was forward-biased whenever PIX stood above VDDH.
+- Fix: two cross-gated 5 V pfets switch the well to the higher of PIX and VDDH. A first version with only that pair let the well float while PIX was within 1 V of VDDH, and at ss_85 the pfet's impact-ionisation current pulled it down by about 0.1 V a frame while sampling 4.0 V. A third pfet now ties the well to VDDH while the switch conducts, driven from the well so that it stays off while VDD is absent. The current from PIX is now at most 0.78 uA, the charging of the well's 27 fF on a 1 us ramp, at every corner and crossing.
