@@ -39,9 +39,9 @@ at that crossing, for the reasons above.
 | prism_cdac_sw, bit 256 | ron_msb_t/b_ohm, larger | <= 952 | - | 580 | 618 | 580 | 718 | 603 | 685 | pass |
 | prism_cdac_sw, bit 16 | ron_bit16_t/b_ohm, larger | <= 15200 | - | 6183 | 7275 | 6183 | 7929 | 5570 | 6486 | pass |
 | prism_cdac_sw, S_RST | ron_rst_ohm | <= 400 | - | 127 | 97 | 111 | 111 | 98 | 138 | pass |
-| prism_comparator | t_decision_ns, larger | <= 12 | - | 1.11 | 1.46 | 0.58 | - | - | - | pass |
+| prism_comparator | t_decision_ns, larger | <= 12 | - | 1.12 | 1.49 | 0.58 | - | - | - | pass |
 | prism_refbuf_n, prism_refbuf_p | pm_deg, smallest | >= 55 | - | 79.8 | 80.8 | 78.6 | - | - | - | pass |
-| prism_ladder, prism_mux32 | smallest vrefm / rcal step (mV) | monotonic (> 0) | - | 3.96 / 0.98 | 3.96 / 0.99 | 3.96 / 0.98 | - | - | - | pass |
+| prism_ladder, prism_mux32 | smallest vrefm / rcal step (mV) | monotonic (> 0) | - | 3.99 / 0.99 | 3.98 / 1.00 | 3.99 / 0.98 | - | - | - | pass |
 | prism_refdrv, DAC rails | zpeak_t/b_ohm, larger | no resonance, a few ohms | - | 4.37 | 4.06 | 5.56 | - | - | - | pass |
 
 The DAC switch budgets are the time constant of 2.5 ns on the switched half at cap high (2.63 pF for
@@ -53,10 +53,8 @@ at ff_85_rchigh is above the 4.4 to 5.1 Ohm of the locked corners.
 ## Runs
 
 `make crossed CROSSED_OUT=build/work/frontend/crossed`, run from 03:22 to 03:50 UTC on 2026-12-20,
-which runs `signoff sim review/crossed.toml BENCH --corner CROSSINGS -j 2` for each bench. Every block
-was as in commit 17ba91f except for three working copies:
-- the front end, with S_SAMP's well switched to the higher of PIX and VDDH, and its start-up bench
-- the comparator, another change in progress, as saved at 03:26 UTC, with its `cmp_decision` bench
-- the `refbuf_pm` bench
-
-The comparator and buffer figures must be taken again once those changes land.
+which runs `signoff sim review/crossed.toml BENCH --corner CROSSINGS -j 2` for each bench, gave the
+front-end and switch figures, on the front end of commit 79d3aec. The comparator, buffer and reference
+figures were taken again from 04:33 to 04:50 UTC with the same commands on commit 08125bf, which has the
+comparator's final tail bias and VREF14 through 100 Ohm in every bench. The comparator's figures include
+the bench's real case, a decision one bit cycle after an MSB-sized step.
