@@ -20,31 +20,31 @@ made them, and a finding whose test is not built yet says so.
      - high
      - bits 256 .. 2 split in halves, M = half at VREFT and half at VREFB; only bit 1 switches to VREFM
      - ``midscale`` bench (make review): code widths 510 .. 513 at vrefm 12 and 20 on transistors; the model's DNL at vrefm 0, 16, 31 and with +-5 mV on each buffer
-     - code widths 510 .. 513 are 0.9 to 1.1 LSB at vrefm 12 and at vrefm 20, at tt, in steps of 0.1 LSB: no wide or missing code at mid-scale; the model's part is open (no model yet)
+     - code widths 510 .. 513 are 0.9 to 1.2 LSB at vrefm 12 and at vrefm 20, at tt, in steps of 0.1 LSB, on the extracted DAC (0.9 to 1.1 LSB on the schematic before): no wide or missing code at mid-scale; the model's part is open (no model yet)
    * - DR-2
      - sampling, share and first decision in half a cycle: a wrong first decision near 2.0 V
      - high
      - acquisition from edge 11.5, reset off at 0.5, preset release and SAMP off at 1, CH after a delay in prism_channel
      - ``first_settle`` bench at tt, ss_m20, ss_85, ff_85, starting from a previous code of 0 and of 1023; ``channel`` bench t_nov at all five corners; ``midscale`` code widths
-     - first-decision settling at most 0.079 mV (ss_m20) against 0.15 mV; t_nov 3.93 ns (ff_85) to 7.51 ns (sf_m20) against 3 ns
+     - first-decision settling at most 0.004 mV against 0.15 mV on the extracted DAC; t_nov 3.92 ns (ff_85) to 7.53 ns (sf_m20) against 3 ns, and at least 4.12 ns at the crossed corners
    * - DR-3
      - bond wire and on-chip capacitance ring (Q about 50); 1.5 mV at TOP at the next edge
      - high
      - C_on of 226 pF per DAC rail joined to its pad through R_d = 4.3 Ohm; the comparator's VREFM on a line of its own
      - ``rail_z`` bench at tt, ss_m20, ff_85 (1 MHz to 3 GHz); ``msb_step`` bench at tt, ss_m20, ff_85; ``refbuf_pm`` with R_d and C_on
-     - rail impedance peaks at 4.4 to 5.1 Ohm at the band's 1 MHz edge, no resonance; TOP within 0.036 mV (tt), 0.141 mV (ss_m20, budget 0.15, see the design notes) and 0.019 mV (ff_85) at the next edge
+     - rail impedance peaks at 4.35 to 5.12 Ohm at the band's 1 MHz edge, no resonance (4.06 to 5.56 Ohm at the crossed corners); TOP within 0.0009 mV (tt), 0.0105 mV (ss_m20), 0.022 mV (ss_85) and 0.0030 mV (ff_85) of its final level at the next edge on the extracted DAC, against 0.15 mV, after the comparator's tail bias was mended (0.141 mV at ss_m20 before, design notes); phase margin 79.1 to 84.3 deg
    * - DR-4
      - 1.8 V switches at 0.9 V had no gate drive at ss_m20
      - high
      - no VCM switches on bits 256 .. 2; TOP reset is a 5 V nfet on VDDH; VREFT switches are lvt pfets; no DAC switch narrower than 1 um
      - ``switch_ron`` bench at tt, ss_m20, ss_85; ``channel`` bench for S_SAMP and S_CH at all five corners; ``first_settle`` bench for TOP against VREFM when the reset opens
-     - bit 256 at most 721 Ohm (ss_85, tau 1.9 ns with cap high), bit 16 at most 8.1 kOhm (tau 1.3 ns), reset 138 Ohm against 400; TOP within 0.068 mV of VREFM when the reset opens (ss_85, previous code 1023) against 0.15 mV, after the reset switch was widened (design notes); S_SAMP at most 1.71 kOhm against 2 kOhm, S_CH at most 538 Ohm (share tau at most 1.20 ns against 1.5 ns)
+     - bit 256 at most 721 Ohm (ss_85, tau 1.9 ns with cap high), bit 16 at most 8.1 kOhm (tau 1.3 ns), reset 138 Ohm against 400; TOP within 0.132 mV of VREFM when the reset opens (ss_85) against 0.15 mV on the extracted DAC with the mended comparator, where the DAC's schematic had given 0.068 mV; the cause of that rise was not looked into; S_SAMP at most 1.71 kOhm against 2 kOhm, S_CH at most 538 Ohm (share tau at most 1.20 ns against 1.5 ns)
    * - DR-5
      - raw error 20 to 29 LSB against the function rows' 16 LSB: Cs parasitics and cap corners
      - high
      - Cs from unit cells, sized with the CS node's junctions to 100 Cu at tt
      - ``convert`` bench at every corner (raw offset and gain printed apart); ``channel`` bench charge per volt of Vpix
-     - raw error at most 3.75 LSB (ff_85), offset -3.1 to -2.3 LSB, gain -0.03 to 0.14 %; Cs at 99.9 to 100.1 units over the corners
+     - on the DAC's schematic: raw error 2.75 LSB at tt (stand-in), and at most 3.75 LSB over the corners with gain -0.03 to 0.14 % in the earlier CI run; Cs at 99.9 to 100.1 units over the corners. On the extracted DAC the raw error is 20.5 to 28.0 LSB, the gain -2.5 to -3.4 %: the extraction counts each drawn unit 3 % large (design notes), the row is open with a 'tool:' reason, and the trims still reach it
    * - DR-6
      - bottom-plate sampling did nothing; S_SAMP's injection stays
      - medium
@@ -62,21 +62,29 @@ made them, and a finding whose test is not built yet says so.
      - medium
      - corner ss_85 in the locked limits
      - every row of ``signoff run`` at ss_85
-     - every transistor row met at ss_85
+     - every transistor row met at ss_85 but the function rows, which miss at every corner on the extracted DAC for the reason under DR-5
    * - DR-9
      - the SNDR budget left no room for distortion
      - medium
      - comparator noise <= 200 uV, smooth INL <= 0.35 LSB, droop and settling <= 0.1 LSB rms
      - the model's SNDR with HD2, HD3 and noise floor apart; ``cmp_noise`` bench
-     - open: no model yet. Comparator noise estimate 113 to 163 uV over the corners from ``cmp_noise`` (preamplifier from .noise, latch by a hand formula)
+     - open: no model yet. Comparator noise estimate 113 to 163 uV over the corners from ``cmp_noise`` (preamplifier from .noise, latch by a hand formula), unchanged by the mended tail bias
    * - DR-10
      - calibration read single codes: up to 3.05 LSB after calibration
      - high
      - each calibration input converted at four levels a quarter LSB apart; vrefm balances the two errors; one correction step
-     - unit tests of the calibration function (tests/test_calibration.py); the model's error over 100 seeds at ss_m20
-     - unit tests pass (offset 0.49 LSB, gain +-0.11 %, a 1.0 LSB bow of both signs, large errors); transfer error after calibration on transistors at most 1.0 LSB; the model's part is open
+     - unit tests of the calibration function (tests/test_calibration.py); ``make mismatch`` over eight seeds at tt; the model's error over 100 seeds at ss_m20
+     - unit tests pass (offset 0.49 LSB, gain +-0.11 %, a 1.0 LSB bow of both signs, large errors); transfer error after calibration on transistors at most 1.0 LSB at every corner and 0.5 to 1.0 LSB over the eight mismatch seeds, on the extracted DAC; the model's part is open
 
 Runs
 ----
 
+- The convert, phase-margin, decision-time and power figures are from the ``.ci/run`` of commit a88a3e1 on
+  2026-12-20, with the drawn DAC's extraction in every whole-circuit bench.
+- ``first_settle``, ``midscale`` and ``rail_z`` were run with ``signoff sim`` on the circuit of commit
+  08125bf on 2026-12-20, and ``msb_step`` on the same circuit before its commit, all on the extracted DAC.
+- ``channel``, ``startup`` and the crossed corners are from ``make crossed`` and ``signoff sim`` runs on
+  2026-12-20 (doc/crossed-corners.md). ``switch_ron`` was not run again, because the switches did not change.
+- ``make mismatch`` ran on the circuit of commit 08125bf on 2026-12-20 (README).
 
+Every block but the DAC was simulated from its schematic with estimated wire loads.

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the converter: what was seen, why, and what changed.
+Each entry is a failure met while building the converter: what was seen, why, and what changed. The last entry checks the trims' reach.
 
 ## The logic bridge hung on a 33-bit output
 
@@ -91,3 +91,24 @@ Each entry is a failure met while building the converter: what was seen, why, an
 - Symptom: in the start-up bench, with PIX at 4.0 V while VDDH ramped from 0 and VDD stayed at 0, 5.0 mA flowed from PIX at tt. The reverse order (VDD up, VDDH at 0) gave the same current into VDDH.
 - Cause: S_SAMP's pfet had its n-well on VDDH, so its junction at PIX was forward-biased whenever PIX stood above VDDH.
 - Fix: two cross-gated 5 V pfets switch the well to the higher of PIX and VDDH. A first version with only that pair let the well float while PIX was within 1 V of VDDH, and at ss_85 the pfet's impact-ionisation current pulled it down by about 0.1 V a frame while sampling 4.0 V. A third pfet now ties the well to VDDH while the switch conducts, driven from the well so that it stays off while VDD is absent. The current from PIX is now at most 0.78 uA, the charging of the well's 27 fF on a 1 us ramp, at every corner and crossing.
+
+## Trim reach against four sigma of offset and gain
+
+This entry is a check rather than a failure. The trims must take out the systematic error that the calibration finds at each corner plus four sigma of the random part.
+
+- Offset at PIX comes from the comparator, multiplied by Ctot/Cs = 6.67 (0.60 mV at TOP is one 4.0 mV LSB), and from the VREFM buffer one to one. The VREFT and VREFB buffers move the span R = (VREFT - VREFB)/2, so their offsets are a gain error of sqrt(sT^2 + sB^2)/0.8 V. The ladder's taps come from one string and are left out.
+- The sigmas are from 30 mismatch samples at each corner (cmp_offset and refbuf_offset benches, 2026-12-20, commit 08125bf).
+
+| corner | comparator sigma (mV) | VREFT / VREFM / VREFB sigma (mV) | 4 sigma of offset (LSB) | 4 sigma of gain (rcal steps) |
+|---|---|---|---|---|
+| tt | 1.06 | 1.98 / 1.80 / 3.85 | 7.3 | 8.7 |
+| ss_m20 | 1.04 | 2.16 / 1.98 / 3.84 | 7.2 | 8.8 |
+| ss_85 | 1.08 | 2.13 / 1.95 / 3.80 | 7.5 | 8.7 |
+| sf_m20 | 1.04 | 2.14 / 1.96 / 3.77 | 7.2 | 8.7 |
+| ff_85 | 1.10 | 1.85 / 1.69 / 3.84 | 7.5 | 8.5 |
+
+The systematic part is the trim that the calibration chose at each corner in the CI run named in the README, which includes the raw offset (vrefm 13 or 14 and rcal 2 to 6 on the extracted DAC over the five corners, and vrefm 14 with rcal 16 on the DAC's schematic at tt).
+
+- vrefm: the calibration chose 13 or 14, so at least 13 steps remain on either side against 7.5 steps of four sigma. The offset is reached at every corner, and the eight mismatch seeds at tt (11 to 14) agree.
+- rcal on the DAC's schematic: the raw gain was -0.03 to +0.14 % over the five corners in the CI run of commit 8815325, and the calibration chose 16 at tt in this run's stand-in, so about 15 steps remain on either side against 8.8. The gain is reached at every corner.
+- rcal on the extracted DAC: the calibration chose 2 (ff_85) to 6 (ss_m20, ss_85), because the extraction counts each drawn unit 3 % large (the entry on the extracted DAC above). Only 2 to 6 steps remain towards zero, which is one to three sigma of the buffers' offsets rather than four. This shortfall is the extraction's over-count and not the circuit's, and it is listed in the pending list.
