@@ -38,7 +38,7 @@ made them, and a finding whose test is not built yet says so.
      - high
      - no VCM switches on bits 256 .. 2; TOP reset is a 5 V nfet on VDDH; VREFT switches are lvt pfets; no DAC switch narrower than 1 um
      - ``switch_ron`` bench at tt, ss_m20, ss_85; ``channel`` bench for S_SAMP and S_CH at all five corners; ``first_settle`` bench for TOP against VREFM when the reset opens
-     - bit 256 at most 721 Ohm (ss_85, tau 1.9 ns with cap high), bit 16 at most 8.1 kOhm (tau 1.3 ns), reset 138 Ohm against 400; TOP within 0.132 mV of VREFM when the reset opens (ss_85) against 0.15 mV on the extracted DAC with the mended comparator, where the DAC's schematic had given 0.068 mV; the cause of that rise was not looked into; S_SAMP at most 1.71 kOhm against 2 kOhm, S_CH at most 538 Ohm (share tau at most 1.20 ns against 1.5 ns)
+     - bit 256 at most 721 Ohm (ss_85, tau 1.9 ns with cap high), bit 16 at most 8.1 kOhm (tau 1.3 ns), reset 138 Ohm against 400; TOP within 0.132 mV of VREFM when the reset opens (ss_85) against 0.15 mV on the extracted DAC with the mended comparator, where the DAC's schematic gives 0.062 mV in the same bench; the difference is the drawn DAC's, and its cause was not pinned down; S_SAMP at most 1.71 kOhm against 2 kOhm, S_CH at most 538 Ohm (share tau at most 1.20 ns against 1.5 ns)
    * - DR-5
      - raw error 20 to 29 LSB against the function rows' 16 LSB: Cs parasitics and cap corners
      - high
@@ -82,9 +82,10 @@ Runs
 - The convert, phase-margin, decision-time and power figures are from the ``.ci/run`` of commit a88a3e1 on
   2026-12-20, with the drawn DAC's extraction in every whole-circuit bench.
 - ``first_settle``, ``midscale`` and ``rail_z`` were run with ``signoff sim`` on the circuit of commit
-  08125bf on 2026-12-20, and ``msb_step`` on the same circuit before its commit, all on the extracted DAC.
+  08125bf on 2026-12-20 and ``msb_step`` on the same circuit before its commit, all on the extracted DAC. ``first_settle`` at ss_85
+  was also run on the DAC's schematic (``--schematic``) for comparison.
 - ``channel``, ``startup`` and the crossed corners are from ``make crossed`` and ``signoff sim`` runs on
-  2026-12-20 (doc/crossed-corners.md). ``switch_ron`` was not run again, because the switches did not change.
+  2026-12-20, recorded in the notes on crossed corners. ``switch_ron`` was not run again, because the switches did not change.
 - ``make mismatch`` ran on the circuit of commit 08125bf on 2026-12-20 (README).
 
 Every block but the DAC was simulated from its schematic with estimated wire loads.

@@ -99,9 +99,10 @@ gain shift described above.
 
 ### CI time
 
-`make test` took 897 s on 8 cores in the run above, while a design-review run used two more cores. Its
-processes used 81.7 minutes of CPU time, and the longest single job is the convert bench at one corner
-(about 15 minutes), so a 2-core machine needs about 45 minutes. The convert bench is the longest part:
+`make test` took 897 s on 8 cores in the run above, while a design-review run used two more cores, and
+725 s on an otherwise idle machine in a second clean-clone run (commit 615d82e, the same figures). Its
+processes used 80 to 82 minutes of CPU time, and the longest single job is the convert bench at one
+corner (about 15 minutes), so a 2-core machine needs about 45 minutes. The convert bench is the longest part:
 three transient runs of eight conversions each at every corner. What is still open is listed in
 `signoff/pending`, and the design review's tests are in `doc/design_review.rst`. The crossed corners,
 which run outside CI, are in `doc/crossed-corners.md`.
