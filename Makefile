@@ -28,7 +28,7 @@ build/rtl/prism_sar_gates.spice: build/rtl/prism_sar.json scripts/gates_to_spice
 
 # TESTS AND SIGN-OFF
 deps:
-	$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
+	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install -q pytest numpy
 
 test: deps build unit signoff
 
@@ -65,9 +65,16 @@ convert: build
 	signoff sim signoff/prism.toml convert --corner $(CORNER) || true
 	@grep -E "^(input|raw_|vrefm_trim|rcal_trim|code_span|transfer_error)" $(call CONVERT_LOG,$(CORNER))
 
-calibrate model:
-	@echo "make $@: the Python model of the converter is not built yet (signoff/pending: prism:model)" >&2
-	@exit 1
+# the model on this corner's block runs: SNDR, DNL and INL, each met by 99 of 100 seeds of unit mismatch
+model: build
+	signoff sim signoff/prism.toml model --corner $(CORNER) --out build/model || true
+	@grep -E "^(nominal|DR-|vrefm=|dnl_lsb|inl_lsb|sndr_db|hd2_dbc|hd3_dbc|noise_lsb_rms|cmp_noise_uv)" \
+	    build/model/spec/model/$(CORNER)/command.log
+
+# the two calibration inputs converted on the model, and the trims that they give
+calibrate: build
+	signoff sim review/model.toml calibrate --corner $(CORNER) --out build/calibrate || true
+	@grep -E "^vrefm=[0-9]+ rcal=[0-9]+$$" build/calibrate/spec/calibrate/$(CORNER)/command.log
 
 layout: build/layout/prism_cdac.gds
 

@@ -44,7 +44,7 @@ module prism_sar #(
             valid <= 1'b0;
 
             case (slot)
-                4'd11: rst_top <= 1'b0;                          // now at 0.5
+                4'd11: begin rst_top <= 1'b0; up_dec <= '0; end  // now at 0.5
                 4'd0:  begin acq_n <= 1'b0; cmp_en <= 1'b1; end  // now at 1.5
                 default: ;
             endcase
@@ -65,7 +65,7 @@ module prism_sar #(
                 cmp_en  <= 1'b0;
                 acq_n   <= 1'b1;
                 rst_top <= 1'b1;
-                up_dec  <= '0;
+                up_dec  <= up_dec & PRESET;  // preset bits clear at 0.5, behind SAMP, so UP holds through 11.5
                 dn_dec  <= '0;
             end
         end

@@ -38,6 +38,13 @@ def test_transfer_error_takes_the_largest_magnitude_in_either_order():
     assert transfer_error_lsb(volts, codes) == pytest.approx(3.25)
 
 
+def test_a_positive_worst_error_is_taken_in_either_order():
+    volts = [0.05, 2.3, 3.95]
+    codes = [ideal_code(0.05) - 1.25, ideal_code(2.3) + 3.5, ideal_code(3.95) - 0.5]
+    assert transfer_error_lsb(volts, codes) == pytest.approx(3.5)
+    assert transfer_error_lsb(volts[::-1], codes[::-1]) == pytest.approx(3.5)
+
+
 def test_error_sign_is_code_minus_ideal():
     assert errors_lsb([1.0, 3.0], [ideal_code(1.0) + 1, ideal_code(3.0) - 2]) == [pytest.approx(1), pytest.approx(-2)]
 
@@ -50,9 +57,19 @@ def test_error_sign_is_code_minus_ideal():
     ([0.05, 0.6], [24, 1024]),
     ([0.05, 0.6], [-1, 162]),
     ([1.0, 1.0], [262, 262]),
+    ([0.05], [24]),
+    ([0.05, 0.6], [24, None]),
+    ([0.05, 0.6], [24, True]),
+    ([0.05, 0.6], [24, math.inf]),
+    ([math.nan, 0.6], [24, 162]),
+    ([0.05, "0.6"], [24, 162]),
 ])
 def test_garbled_inputs_fail(volts, codes):
     with pytest.raises(MeasurementError):
         code_span(volts, codes)
     with pytest.raises(MeasurementError):
         transfer_error_lsb(volts, codes)
+    with pytest.raises(MeasurementError):
+        errors_lsb(volts, codes)
+    with pytest.raises(MeasurementError):
+        fitted_slope(volts, codes)

@@ -1,0 +1,69 @@
+model block run: the channel's charge into TOP over the share, at 17 levels of Vpix
+.param vddh=5.0
+.include $ROOT/spice/prism_tg5.spice
+.include $ROOT/spice/prism_ls5.spice
+.include $ROOT/spice/prism_channel.spice
+.include $ROOT/spice/prism_line.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLIES: the block's own (measured); the bench's logic drivers and fixtures on supplies of their own
+VDD vdd 0 {vdd}
+VDDH vddh 0 {vddh}
+VDDL vddl 0 {vdd}
+VDDHF vddhf 0 {vddh} $ the fixtures' own VDDH, kept out of ivddh_ua
+
+* PIXEL: source, 500 Ohm, 10 pF of column line
+VPIX pixs 0 2.0
+RPIX pixs pix 500
+CPIX pix 0 10p
+
+* SAMP AND CH FROM KIT BUFFERS, AS FROM THE SAR'S FLIP-FLOPS (24 MHz, 41.67 ns a cycle)
+* edge 11.5 of the frame before at 20 ns: CH off, SAMP on; edge 1 at 82.5 ns: SAMP off, CH on;
+* edge 2 (first decision) at 124.17 ns; the next edge 11.5 at 520 ns
+VSAMPS samps 0 PWL(0 0 20n 0 20.1n {vdd} 82.5n {vdd} 82.6n 0)
+VCHS chs 0 PWL(0 {vdd} 20n {vdd} 20.1n 0 82.5n 0 82.6n {vdd} 520n {vdd} 520.1n 0)
+XBS samps 0 0 vddl vddl samp sky130_fd_sc_hd__buf_2
+XBC chs 0 0 vddl vddl ch sky130_fd_sc_hd__buf_2
+CWS samp 0 10f $ 100 um of logic wire from the SAR
+CWC ch 0 10f $ 100 um of logic wire from the SAR
+
+* DEVICE UNDER TEST: ONE CHANNEL ON THE 16-CHANNEL LINE
+XCH pix line samp ch vdd vddh 0 prism_channel
+XLN line top voff vddh 0 prism_line
+VOFF voff 0 2.0
+
+* TOP: ON 1 NF, SO THAT IT MOVES A FEW MV AND ITS CHARGE IS C TIMES THAT MOVE
+* Integrating a source's current needed 20 ps steps to get within 0.1 fC; the capacitor's charge is exact
+* at 100 ps, in a sixth of the time.
+CBIG top 0 1n
+CDAC top 0 12p $ DAC top plate (512 Cu) with S_RST's junction and the comparator's input
+.ic v(top)=0.9
+
+* TOP'S PARASITIC FROM THE LINE AND ITS 15 STUBS: A COPY WITH LINE AND TOP TIED, STEPPED 0.8 .. 1.0 V
+XLNC cpl cpl voff vddhf 0 prism_line
+VCL cpl 0 PWL(0 0.8 1n 0.8 2n 1.0)
+
+.control
+save v(top) i(vcl)
+tran 10p 5n
+meas tran qcl integ i(vcl) from=0 to=5n
+set lines = "$&qcl"
+setplot const
+destroy all
+let cline = -$lines / 0.2
+let k = 0
+while k < 17
+  let vp = 0.25 * k
+  alter vpix dc = $&vp
+  tran 10p 124.2n 0 100p
+  meas tran v0 find v(top) at=75n
+  meas tran v1 find v(top) at=124.17n
+  let q = (v1 - v0) * (1n + 12p + cline) * 1e15
+  echo "pix_v = $&vp"
+  echo "share_charge_fc = $&q"
+  echo "top_end_v = $&v1"
+  destroy all
+  let k = k + 1
+end
+.endc
+.end

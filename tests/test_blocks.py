@@ -1,0 +1,59 @@
+import pytest
+
+from prism import blocks
+from prism.circuit import SimulationError
+
+
+@pytest.fixture
+def files(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_m20\n.include /kit/models.spice\n.temp -20\n.param vdd=1.62\n.param vddh=4.5\n")
+    source = tmp_path / "bench.sp"
+    source.write_text("title line\n.param vddh=5.0\n.include board.inc\n"
+                      ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
+                      ".include $ROOT/spice/prism_line.spice\nV1 a 0 {vddh}\n.end\n")
+    return header, source
+
+
+def test_deck_puts_the_corner_last_so_it_wins(files):
+    header, source = files
+    text = blocks.deck(source, header, "/cells.spice")
+    lines = text.strip().split("\n")
+    assert lines[0] == "title line"
+    assert lines[-1] == ".end"
+    assert lines.index(".param vddh=5.0") < lines.index(".param vddh=4.5")
+    assert lines[-3:-1] == [".param vdd=1.62", ".param vddh=4.5"]
+
+
+def test_deck_resolves_paths_and_drops_the_kit_cells(files):
+    header, source = files
+    text = blocks.deck(source, header, "/cells.spice")
+    assert f".include {blocks.BENCHES}/board.inc" in text
+    assert f".include {blocks.ROOT}/spice/prism_line.spice" in text
+    assert "sky130_fd_sc_hd.spice" not in text
+    assert '.include "kit_cells.spice"' in text
+
+
+def test_deck_refuses_a_replacement_it_cannot_make_and_a_missing_end(files, tmp_path):
+    header, source = files
+    with pytest.raises(SimulationError):
+        blocks.deck(source, header, "/cells.spice", replace=[("no such text", "x")])
+    cut = tmp_path / "cut.sp"
+    cut.write_text("title\nV1 a 0 1\n")
+    with pytest.raises(SimulationError):
+        blocks.deck(cut, header, "/cells.spice")
+
+
+def test_one_figure_must_be_there_once_and_finite():
+    assert blocks.one({"a": [1.5]}, "a", "bench") == 1.5
+    for figures in ({}, {"a": []}, {"a": [1.0, 2.0]}, {"a": [float("nan")]}):
+        with pytest.raises(SimulationError):
+            blocks.one(figures, "a", "bench")
+
+
+def test_interpolate_between_and_outside_the_codes():
+    assert blocks.interpolate(8, (0, 16, 31), (1.0, 3.0, 0.0)) == pytest.approx(2.0)
+    assert blocks.interpolate(31, (0, 16, 31), (1.0, 3.0, 0.0)) == pytest.approx(0.0)
+    assert blocks.interpolate(20, (0, 16, 31), (1.0, 3.0, 0.0)) == pytest.approx(3.0 - 3.0 * 4 / 15)
+    with pytest.raises(ValueError):
+        blocks.interpolate(32, (0, 16, 31), (1.0, 3.0, 0.0))
