@@ -1,3 +1,4 @@
+// Reset test of prism_sar: no output may be unknown once reset is asserted.
 `timescale 1ns / 1ps
 module prism_sar_reset_tb;
 

@@ -1,3 +1,4 @@
+// Self-checking testbench of prism_sar around a charge-balance model of the DAC and comparator.
 `timescale 1ns / 1ps
 module prism_sar_tb;
 

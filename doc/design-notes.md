@@ -92,6 +92,24 @@ Each entry is a failure met while building the converter: what was seen, why, an
 - Cause: S_SAMP's pfet had its n-well on VDDH, so its junction at PIX was forward-biased whenever PIX stood above VDDH.
 - Fix: two cross-gated 5 V pfets switch the well to the higher of PIX and VDDH. A first version with only that pair let the well float while PIX was within 1 V of VDDH, and at ss_85 the pfet's impact-ionisation current pulled it down by about 0.1 V a frame while sampling 4.0 V. A third pfet now ties the well to VDDH while the switch conducts, driven from the well so that it stays off while VDD is absent. The current from PIX is now at most 0.78 uA, the charging of the well's 27 fF on a 1 us ramp, at every corner and crossing.
 
+## The preset bits dropped for a nanosecond at 11.5
+
+- Symptom: timing of the routed logic at the slow corner (ss, 1.60 V, -40 C) showed UP[8], UP[4], UP[1] and UP[0] falling 1.9 to 2.3 ns after edge 11.5 and rising again 2.9 to 3.2 ns after it, whenever the bit had been decided up. Half B of bit 256 was driven towards VREFB for up to 1.2 ns while TOP was being reset.
+- Cause: at 11.5 the decision register cleared every bit while SAMP rose, and UP is the OR of the two. The clear reached the output gate before SAMP did. The whole-circuit benches run the logic in Icarus with no delay, so they could not show it.
+- Fix: at 11.5 the decision register keeps its preset bits and clears them at 0.5, while SAMP holds UP high. Each bit of UP now changes on one edge only. The logic testbench and the flow were run again (setup slack 0.298 ns, hold 0.155 ns).
+
+## The model's channel charge moved with the time step
+
+- Symptom: the channel's charge into the held TOP, integrated from the holding source's current, changed by up to 23 fC (3 LSB) between 20 ps and 100 ps steps. At 20 ps the table matched 5 ps within 0.1 fC, but 17 levels took 7 minutes at each corner.
+- Cause: the measure integrates the current over the stored time points, and at 100 ps the current spikes of the switch edges fall between them.
+- Fix: the model's run holds TOP on 1 nF instead and takes the charge as C times TOP's move, plus the line's share. At 100 ps this agrees with the 20 ps integration within 0.3 fC and takes 72 s. TOP ends a few mV from 0.9 V, so each point is referred to 0.9 V with the table's own slope.
+
+## The references at 32 trim codes took 3.5 minutes
+
+- Symptom: the model's reference run needed 6 s for each operating point, because ngspice fell back to gmin stepping every time, so 32 codes took 211 s at each corner.
+- Cause: each code is a fresh operating point of the ladder, three muxes and three buffers.
+- Fix: the muxes carry no DC current, so a code's reference is its tap plus the buffer's offset. The run takes every tap from one operating point and the buffers' offsets at codes 0, 16 and 31, interpolated between. It takes 20 s and matched 32 separate operating points at tt within 10 uV, the resolution of the printed values.
+
 ## Trim reach against four sigma of offset and gain
 
 This entry is a check rather than a failure. The trims must take out the systematic error that the calibration finds at each corner plus four sigma of the random part.
