@@ -35,12 +35,17 @@ test: deps build unit signoff
 unit: deps
 	$(PYTHON) -m pytest -q
 
-# The stand-in for the function rows runs beside the sign-off (signoff/pending says why)
+# The configurations and the stand-in for the function rows (signoff/pending says why) run side by side
 signoff: build
-	@status=0; \
+	@status=0; pids=""; \
 	$(MAKE) --no-print-directory standin > build/standin.log 2>&1 & standin=$$!; \
 	for config in $(CONFIGS); do \
-	    echo "=== signoff run $$config"; signoff run $$config -j $$(nproc) || status=$$?; \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config -j $$(nproc) > build/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "=== signoff run $$config"; cat build/signoff_$$(basename $$config .toml).log; \
 	done; \
 	wait $$standin || status=1; \
 	echo "=== stand-in: the convert bench on the DAC's schematic at tt"; cat build/standin.log; \

@@ -1,5 +1,6 @@
 """Block simulations at one corner that give the model its parameters."""
 
+import concurrent.futures
 import dataclasses
 import math
 import pathlib
@@ -61,8 +62,10 @@ def run(folder, name, text, netlist):
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
+    # Block runs yield the cores to the whole-circuit runs, which are the long path of a sign-off
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        done = subprocess.run(["nice", "-n", "10", "ngspice", "-b", path.name], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT)
     body = log.read_text(errors="replace")
     bad = [line for line in body.split("\n") if line.lower().startswith(("error", "fatal")) or "aborted" in line
            or "Timestep too small" in line or "failed" in line.lower()]
@@ -134,14 +137,13 @@ def interpolate(x, xs, ys):
     raise ValueError(f"{x} is outside {xs[0]} .. {xs[-1]}")
 
 
-def top_reset(folder, header, netlist, caps_ff):
-    """TOP's reset charge and its capacitance. The second comes from stepping half B of bit 256 by its rails."""
+def top_reset(folder, header, netlist):
+    """TOP's move when its reset opens, and its move and bit 256's half B's when that half steps by its rails."""
     figures = run(folder, "top_reset", deck(BENCHES / "model" / "top_reset.sp", header, netlist), netlist)
     step, plate = one(figures, "top_step_v", "top_reset"), one(figures, "plate_step_v", "top_reset")
     if step <= 0 or plate <= 0:
         raise circuit.SimulationError(f"top_reset: TOP moved {step} V for {plate} V on bit 256's half B")
-    top_ff = caps_ff["b8b"] * plate / step
-    return top_ff, top_ff * one(figures, "top_reset_v", "top_reset"), figures
+    return one(figures, "top_reset_v", "top_reset"), step, plate
 
 
 def comparator(folder, header, netlist):
@@ -152,18 +154,26 @@ def comparator(folder, header, netlist):
     return offset, noise
 
 
-def measure(folder, header, netlist, temp_c, log=print):
-    """Every block run in turn, one ngspice at a time."""
+def measure(folder, header, netlist, temp_c, log=print, workers=3):
+    """Every block run, each in a folder of its own, up to workers at a time."""
     folder = pathlib.Path(folder) / "blocks"
-    caps, c_top_dac = dac(folder, header, netlist)
+    runs = {"dac": dac, "channel": channel, "references": references, "top_reset": top_reset, "comparator": comparator}
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        started = {name: pool.submit(block, folder / name, header, netlist) for name, block in runs.items()}
+        found = {name: future.result() for name, future in started.items()}
+
+    caps, c_top_dac = found["dac"]
     log(f"block dac: {sum(caps.values()):.1f} fF on the bottom plates, {c_top_dac:.1f} fF on TOP")
-    pix, charge, hold, cs = channel(folder, header, netlist)
+    pix, charge, hold, cs = found["channel"]
     log(f"block channel: {cs:.1f} fF of charge per volt, TOP held at {hold:.3f} V")
-    vreft, vrefm, vrefb = references(folder, header, netlist)
+    vreft, vrefm, vrefb = found["references"]
     log(f"block references: VREFT {vreft[0]:.4f} .. {vreft[31]:.4f} V, VREFM {vrefm[0]:.4f} .. {vrefm[31]:.4f} V, "
         f"VREFB {vrefb[0]:.4f} .. {vrefb[31]:.4f} V")
-    top, reset_charge, _ = top_reset(folder, header, netlist, caps)
-    log(f"block top_reset: TOP {top:.1f} fF with CS cut off, reset charge {reset_charge:+.2f} fC")
-    offset, noise = comparator(folder, header, netlist)
+
+    # TOP's capacitance from half B of bit 256 stepping by its rails
+    reset_v, step_v, plate_v = found["top_reset"]
+    top = caps["b8b"] * plate_v / step_v
+    log(f"block top_reset: TOP {top:.1f} fF with CS cut off, reset charge {top * reset_v:+.2f} fC")
+    offset, noise = found["comparator"]
     log(f"block comparator: offset {offset:+.3f} mV, noise {noise:.1f} uV rms (estimate from .noise)")
-    return BlockParameters(caps, top, reset_charge, pix, charge, hold, cs, vreft, vrefm, vrefb, offset, noise, temp_c)
+    return BlockParameters(caps, top, top * reset_v, pix, charge, hold, cs, vreft, vrefm, vrefb, offset, noise, temp_c)

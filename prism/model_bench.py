@@ -70,7 +70,7 @@ def main():
     args = parser.parse_args()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    blocks = block_runs.measure(folder, header, netlist, float(os.environ["SIGNOFF_TEMP"]))
+    blocks = block_runs.measure(folder, header, netlist, float(os.environ["SIGNOFF_TEMP"]), workers=3)
 
     # NOMINAL MODEL: NO MISMATCH
     trims, record = calibrated(blocks, None, 1)

@@ -10,11 +10,11 @@ VLO lo 0 0
 VHI hi 0 {vdd}
 
 * CONTROLS, 150 PS EDGES
-* The preset (bits 256, 16, 2, 1 at VREFT) is held as in acquisition and TOP's reset opens at 100 ns.
-* The preset is released at 150 ns. Half B of bit 256 then steps from VREFB to VREFT at 300 ns.
-VRST rst 0 pwl(0 {vdd} 100n {vdd} 100.15n 0)
-VPRE pre 0 pwl(0 {vdd} 150n {vdd} 150.15n 0)
-VUP8 up8 0 pwl(0 {vdd} 150n {vdd} 150.15n 0 300n 0 300.15n {vdd})
+* The preset (bits 256, 16, 2, 1 at VREFT) is held as in acquisition and TOP's reset opens at 50 ns.
+* The preset is released at 80 ns. Half B of bit 256 then steps from VREFB to VREFT at 150 ns.
+VRST rst 0 pwl(0 {vdd} 50n {vdd} 50.15n 0)
+VPRE pre 0 pwl(0 {vdd} 80n {vdd} 80.15n 0)
+VUP8 up8 0 pwl(0 {vdd} 80n {vdd} 80.15n 0 150n 0 150.15n {vdd})
 VCLK clk 0 0
 
 XA pix voff clk lo lo rst lo pre pre lo lo pre lo lo lo up8 lo lo lo lo lo lo lo lo lo cmp vref14
@@ -22,16 +22,16 @@ XA pix voff clk lo lo rst lo pre pre lo lo pre lo lo lo up8 lo lo lo lo lo lo lo
 RPIX pix 0 1k
 
 .options klu trtol=1
-.tran 0.1n 450n
+.tran 0.1n 250n
 .control
 save v(xa.top) v(padm) v(xa.b8b) v(xa.vreft) v(xa.vrefb)
 run
-meas tran top_reset find v(xa.top) at=145n
-meas tran pad_reset find v(padm) at=145n
-meas tran top_held find v(xa.top) at=295n
-meas tran top_stepped find v(xa.top) at=445n
-meas tran plate_held find v(xa.b8b) at=295n
-meas tran plate_stepped find v(xa.b8b) at=445n
+meas tran top_reset find v(xa.top) at=78n
+meas tran pad_reset find v(padm) at=78n
+meas tran top_held find v(xa.top) at=145n
+meas tran top_stepped find v(xa.top) at=245n
+meas tran plate_held find v(xa.b8b) at=145n
+meas tran plate_stepped find v(xa.b8b) at=245n
 let top_reset_v = top_reset - pad_reset
 let top_step_v = top_stepped - top_held
 let plate_step_v = plate_stepped - plate_held

@@ -26,28 +26,36 @@ sky130_fd_sc_hd cells. Every analog block is simulated as transistors together w
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit a88a3e1 on 2026-12-20
+The figures below come from one run of `.ci/run` on a clean clone of commit fef2670 on 2026-12-20
 (`make test`, which runs `signoff run` on both configurations in `signoff/`; verdicts SIGNOFF PASS for
 prism_cdac and SIGNOFF OPEN for prism). The capacitor DAC is drawn (`make layout`), and every
 whole-circuit figure below was simulated on its Magic extraction. The other blocks were simulated from
 their schematics with estimated wire loads. The logic ran in Icarus through ngspice's bridge, except in
-the power bench, where it ran as sky130_fd_sc_hd transistors.
+the power bench, where it ran as sky130_fd_sc_hd transistors. The model ran on block simulations of
+the same corner, described in the datasheet (`doc/datasheet.md`), which has every figure and the
+curves.
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
 | code span for 0 to 4.0 V, after calibration | at least 980 codes | 998.9 to 1001.0 codes | tt | transistors, extracted DAC |
 | transfer error at the eight inputs, after calibration | within +-3 LSB | 1.0 LSB at every corner | all | transistors, extracted DAC |
+| model against transistors at the eight inputs | within +-1.5 LSB | 1 code at every corner | all | model and transistors |
+| \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.457 to 0.484 LSB, no missing code | ff_85 | model |
+| SNDR, 97.17 kHz full-range sine, met by 99 of 100 seeds | at least 55 dB | 58.29 to 59.43 dB | ff_85 | model |
+| SNDR (stretch) | at least 58 dB | met, 58.29 dB at worst | ff_85 | model |
+| \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.391 to 0.556 LSB, missed at sf_m20 | sf_m20 | model |
 | raw error at the calibration inputs, nominal trims | at most 16 LSB | 20.5 to 28.0 LSB, open (see below) | ff_85 | transistors, extracted DAC |
 | the same on the DAC's schematic (stand-in) | at most 16 LSB | 2.75 LSB | tt only | transistors, DAC schematic |
 | phase margin of the reference buffers | at least 55 deg | 79.1 to 84.3 deg | ss_85 | transistors |
 | comparator decision at 0.16 mV overdrive | at most 12 ns | 0.47 to 1.78 ns | ss_85 | schematic |
 | power from VDD and VDDH at 2 MS/s | at most 2.4 mW | 0.960 mW | tt only | transistors, logic as cells |
+| comparator noise (estimate from .noise) | at most 250 uV (stretch) | 113 to 163 uV rms | ff_85 | schematic |
 | DAC DNL from the extracted weights, no mismatch | at most 0.8 LSB | 0.046 to 0.064 LSB | ff_85 | extracted layout |
 | area of the drawn DAC | reported | 16,422 um2 (152.8 x 107.5 um) | | layout |
 | comparator offset before trim, sigma of 30 samples | reported | 1.06 mV | tt | schematic, mismatch |
 | reference buffers' input offset, sigma of 30 samples | reported | 1.98, 1.80, 3.85 mV (VREFT, VREFM, VREFB) | tt | schematic, mismatch |
-| DNL, SNDR, INL, model agreement | see the specification | not built yet | | model |
-| logic bench, reset test, routed slack | see the specification | not built yet | | logic |
+| logic testbench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | | RTL, gate netlist |
+| routing violations, setup and hold slack at 24 MHz, 5 % derate | 0, at least 0, at least 0 | 0, 0.298 ns, 0.155 ns | slow, fast | routed logic |
 
 The raw error at nominal trims misses its 16 LSB on the extracted DAC because of the extraction rather
 than the circuit. Magic's sky130A rules keep the MIM top plate (capm) on a plane of its own, so the
@@ -56,19 +64,14 @@ silicon. The drawn unit then reads 3 % above the kit's model, against a sampling
 still a schematic, and the raw gain moves by -2.5 to -3.4 %. The trims still take it out (rcal 2 to 6
 of 0 to 31). On the DAC's schematic the same bench gives 2.75 LSB. Both rows are open in
 `signoff/pending` with a reason that starts with 'tool:', and `make standin` (part of `make test`)
-holds the schematic figure to the limit. The design notes have the details and the trims' reach.
+holds the schematic figure to the limit. The design notes have the details and the trims' reach. The
+model, which reads the extracted capacitances, finds the same raw errors (+2 and -21 to -28 LSB).
 
 The drawn array (`layout/prism_cdac.png`) places 512 units and a ring of 100 dummies on a 4.48 by
 4.84 um pitch. Each half of every split bit is mirrored about the array's centre, with bit 1 and the
 terminating unit in the middle four cells. TOP runs on met4 straps over the rows, and each bottom plate
 leaves on met2 tracks under its columns and met3 buses to its pin on the lower edge. Its own
 configuration, `signoff/prism_cdac.toml`, passes DRC in KLayout and Magic, LVS and `cdac_dnl`.
-
-The comparator's noise is 113 to 163 uV rms over the corners in the `cmp_noise` bench (run on
-2026-12-20 with the final comparator), an estimate because ngspice has no periodic noise analysis: the
-preamplifier's share comes from .noise, and the latch's share is a hand formula written beside it in
-the bench. The model that carries it into the SNDR figure is not built yet. Power splits as 0.93 mW
-from VDD and 0.03 mW from VDDH, and the bench reference VREF14 supplies another 0.014 mW.
 
 The typical conversion (`make typical`, the convert bench at tt in the same run) calibrated to vrefm 13
 and rcal 5 and gave:
@@ -77,6 +80,7 @@ and rcal 5 and gave:
 |---|---|---|---|---|---|---|---|---|
 | code | 25 | 162 | 299 | 437 | 586 | 724 | 861 | 999 |
 | error (LSB) | +0.5 | 0.0 | -0.5 | 0.0 | -1.0 | -0.5 | -1.0 | -0.5 |
+| model code | 25 | 162 | 299 | 437 | 586 | 724 | 861 | 998 |
 
 ### Mismatch
 

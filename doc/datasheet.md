@@ -10,7 +10,8 @@ after a two-point calibration.
 
 Every figure below names its source: the model (Python, on block simulations of the same corner),
 the schematic, transistors (the whole converter in ngspice with its logic), or the extracted layout
-(the drawn capacitor DAC, extracted by Magic). RUN_NOTE
+(the drawn capacitor DAC, extracted by Magic). Unless a line says otherwise, every figure comes from the `.ci/run` of commit fef2670 on a clean
+clone on 2026-12-20, which ran `signoff run` on both configurations over the five corners.
 
 ## Pins
 
@@ -79,7 +80,59 @@ function on the transistor circuit.
 
 ## Results
 
-RESULTS_TABLE
+The corners are tt (1.8 V, 5.0 V, 27 C), ss_m20 (1.62 V, 4.5 V, -20 C, passives high), ss_85 (1.62 V,
+4.5 V, 85 C, passives high), sf_m20 (1.62 V, 5.5 V, -20 C) and ff_85 (1.98 V, 5.5 V, 85 C, passives low).
+Each range runs from the best to the worst corner, and the worst corner is named.
+
+| figure | limit | result | worst corner | source |
+|---|---|---|---|---|
+| code span for 0 to 4.0 V, after calibration | at least 980 codes | 998.9 to 1001.0 codes | tt | transistors, extracted DAC |
+| transfer error at the eight inputs, after calibration | within +-3 LSB | 1.0 LSB at every corner | all | transistors, extracted DAC |
+| model against transistors at the eight inputs, same trims | within +-1.5 LSB | 1 code at every corner | all | model and transistors |
+| \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.457 to 0.484 LSB, no missing code in 500 seeds | ff_85 | model, extracted DAC |
+| SNDR, 97.17 kHz full-range sine, 4096 samples, met by 99 of 100 seeds | at least 55 dB (58 dB stretch) | 58.29 to 59.43 dB | ff_85 | model |
+| \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.391 to 0.556 LSB, missed at sf_m20 | sf_m20 | model |
+| raw error at the calibration inputs, nominal trims | at most 16 LSB | 20.5 to 28.0 LSB, open (see open items) | ff_85 | transistors, extracted DAC |
+| the same on the DAC's schematic (stand-in) | at most 16 LSB | 2.75 LSB | tt only | transistors, DAC schematic |
+| phase margin of each reference buffer | at least 55 deg | 79.1 to 84.3 deg | ss_85 | transistors |
+| comparator decision at 0.16 mV overdrive | at most 12 ns | 0.47 to 1.78 ns | ss_85 | schematic |
+| power from VDD and VDDH at 2 MS/s | at most 2.4 mW | 0.960 mW | tt only | transistors, logic as cells |
+| comparator noise, input-referred | reported (250 uV stretch) | 113 to 163 uV rms, an estimate from .noise | ff_85 | schematic |
+| comparator offset before trim, sigma of 30 samples | reported | 1.06 mV | tt only | schematic, mismatch |
+| reference buffers' input offset, sigma of 30 samples | reported | 1.98, 1.80 and 3.85 mV (VREFT, VREFM, VREFB) | tt only | schematic, mismatch |
+| DAC DNL from the extracted weights, no mismatch | at most 0.8 LSB | 0.046 to 0.064 LSB | ff_85 | extracted layout |
+| logic testbench, failed checks | 0 | 0 (1418 conversions, every code seen) | | RTL |
+| outputs unknown after reset | 0 | 0 (RTL and gate netlist) | | RTL, gates |
+| routing violations, stock OpenROAD flow | 0 | 0 | | routed logic |
+| setup slack at 24 MHz, 5 % derate | at least 0 ns | 0.298 ns | slow (ss, 1.60 V, -40 C) | routed logic |
+| hold slack, 5 % derate | at least 0 ns | 0.155 ns | fast (ff, 1.95 V, -40 C) | routed logic |
+
+The comparator's noise figure is an estimate because ngspice has no periodic noise analysis. The
+preamplifier's share is its output noise from .noise divided by its gain, and the latch's share is a
+hand formula for the StrongARM's integration noise, divided by the same gain. The model draws this
+noise at every decision, with the kT/C noise of the sample and of TOP's reset.
+
+### The model
+
+The model converts by charge balance at TOP. After the reset opens and the preset is released, TOP
+holds the channel's charge for the pixel voltage, TOP's reset charge and the preset's step. Each
+decision compares TOP's deviation from VREFM, the charge over the total capacitance, with the
+comparator's offset plus its noise, and moves half A or half B of that bit between VREFT and VREFB.
+Bit 1 moves from VREFM. Its parameters come from block runs that the same bench makes at its corner:
+
+| parameter | block run |
+|---|---|
+| each bottom plate's capacitance to TOP | AC on the extracted DAC |
+| TOP's capacitance with the channel cut off, and TOP's reset charge | the analog top with the channel open, its reset opened and bit 256's half B stepped by its rails |
+| the channel's charge per volt, as a table over 0 to 4.0 V | the channel on the shared line, TOP held on 1 nF, 17 pixel levels |
+| VREFT, VREFM and VREFB at each trim code | the ladder's taps and the buffers' offsets at DC |
+| comparator offset and noise | the cmp_offset deck without mismatch, and the cmp_noise deck |
+
+The model's unit mismatch is 0.5 % per unit, drawn from fixed seeds. The kit gives 0.16 % for the
+8.9 um2 unit (0.47 % over the square root of the area). Against the transistors the model reads one
+code low at one of the two highest test inputs at every corner and matches the other six. This points
+to a gain effect of about 0.5 LSB that it leaves out, such as the reference rails' droop during a
+conversion.
 
 ## Curves
 
