@@ -8,7 +8,7 @@ RTL := rtl/prism_sar.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERT_LOG = build/signoff/prism.sim.convert/spec/convert/$(1)/command.log
 
-.PHONY: all build deps test unit signoff standin typical convert calibrate model layout review mismatch clean
+.PHONY: all build deps test unit signoff standin typical convert calibrate model layout plots review mismatch clean
 
 all: build
 
@@ -82,6 +82,12 @@ calibrate: build
 	@grep -E "^vrefm=[0-9]+ rcal=[0-9]+$$" build/calibrate/spec/calibrate/$(CORNER)/command.log
 
 layout: build/layout/prism_cdac.gds
+
+# the datasheet's curves, from a finished sign-off run; RUN names that run in each plot
+SPEC ?= build/signoff/prism/spec
+plots:
+	@test -n "$(RUN)" || { echo "make plots: name the run, as RUN='CI run of commit ...'" >&2; exit 1; }
+	$(PYTHON) scripts/plots.py --spec $(SPEC) --run "$(RUN)"
 
 # the script also redraws layout/prism_cdac.png, the committed picture of the array
 build/layout/prism_cdac.gds: layout/prism_cdac.py

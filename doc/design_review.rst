@@ -20,7 +20,7 @@ made them, and a finding whose test is not built yet says so.
      - high
      - bits 256 .. 2 split in halves, M = half at VREFT and half at VREFB; only bit 1 switches to VREFM
      - ``midscale`` bench (make review): code widths 510 .. 513 at vrefm 12 and 20 on transistors; the model's DNL at vrefm 0, 16, 31 and with +-5 mV on each buffer
-     - code widths 510 .. 513 are 0.9 to 1.2 LSB at vrefm 12 and at vrefm 20, at tt, in steps of 0.1 LSB, on the extracted DAC (0.9 to 1.1 LSB on the schematic before): no wide or missing code at mid-scale; the model's part is open (no model yet)
+     - code widths 510 .. 513 are 0.9 to 1.2 LSB at vrefm 12 and at vrefm 20, at tt, in steps of 0.1 LSB, on the extracted DAC (0.9 to 1.1 LSB on the schematic before): no wide or missing code at mid-scale. The model with no mismatch, on the extracted DAC: DNL 0.21 to 0.22 LSB at vrefm 0, 0.05 LSB at vrefm 16 and 0.17 to 0.18 LSB at vrefm 31 (bit 1 swings from VREFM, so its steps grow as VREFM leaves the middle); with 5 mV on any one buffer at most 0.10 LSB; no missing code in any case (``model`` bench at tt and ss_m20)
    * - DR-2
      - sampling, share and first decision in half a cycle: a wrong first decision near 2.0 V
      - high
@@ -68,13 +68,13 @@ made them, and a finding whose test is not built yet says so.
      - medium
      - comparator noise <= 200 uV, smooth INL <= 0.35 LSB, droop and settling <= 0.1 LSB rms
      - the model's SNDR with HD2, HD3 and noise floor apart; ``cmp_noise`` bench
-     - open: no model yet. Comparator noise estimate 113 to 163 uV over the corners from ``cmp_noise`` (preamplifier from .noise, latch by a hand formula), unchanged by the mended tail bias
+     - SNDR met by 99 of 100 seeds 58.29 (ff_85) to 59.43 dB (ss_m20) against 55 dB. Without mismatch at tt: SNDR 59.75 dB, HD2 -86.4 dBc, HD3 -86.0 dBc, noise 0.362 LSB rms, so the noise dominates; the largest harmonic is HD2 at sf_m20 (-75.6 dBc), where the sampling switch's bow is largest. Comparator noise estimate 113 to 163 uV over the corners (preamplifier from .noise, latch by a hand formula)
    * - DR-10
      - calibration read single codes: up to 3.05 LSB after calibration
      - high
      - each calibration input converted at four levels a quarter LSB apart; vrefm balances the two errors; one correction step
      - unit tests of the calibration function (tests/test_calibration.py); ``make mismatch`` over eight seeds at tt; the model's error over 100 seeds at ss_m20
-     - unit tests pass (offset 0.49 LSB, gain +-0.11 %, a 1.0 LSB bow of both signs, large errors); transfer error after calibration on transistors at most 1.0 LSB at every corner and 0.5 to 1.0 LSB over the eight mismatch seeds, on the extracted DAC; the model's part is open
+     - unit tests pass (offset 0.49 LSB, gain +-0.11 %, a 1.0 LSB bow of both signs, large errors); transfer error after calibration on transistors at most 1.0 LSB at every corner and 0.5 to 1.0 LSB over the eight mismatch seeds, on the extracted DAC. On the model at ss_m20, each of 100 seeds calibrated with its noise on: at most 1.50 LSB at the eight inputs (one conversion each), and the same at the other four corners
 
 Runs
 ----
@@ -87,5 +87,7 @@ Runs
 - ``channel``, ``startup`` and the crossed corners are from ``make crossed`` and ``signoff sim`` runs on
   2026-12-20, recorded in the notes on crossed corners. ``switch_ron`` was not run again, because the switches did not change.
 - ``make mismatch`` ran on the circuit of commit 08125bf on 2026-12-20 (README).
+- The model's figures (DR-1, DR-9, DR-10) are from the ``model`` bench in the ``.ci/run`` of commit fef2670
+  on 2026-12-20, at every corner.
 
 Every block but the DAC was simulated from its schematic with estimated wire loads.

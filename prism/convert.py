@@ -18,30 +18,19 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    vvp = circuit.build_logic(folder)
     passes = []
 
     # The model's block runs go beside the circuit's passes, one ngspice each
     pool = concurrent.futures.ThreadPoolExecutor(1)
     blocks_run = pool.submit(block_runs.measure, folder, header, netlist, float(os.environ["SIGNOFF_TEMP"]), workers=2)
 
-    def part(name, levels, trims):
-        place = folder / name
-        place.mkdir(exist_ok=True)
-        vvp = circuit.build_logic(place)
-        text = circuit.deck(header, netlist, list(levels), trims.vrefm, trims.rcal, vvp, title=f"convert {name}")
-        circuit.run(place, text, name, netlist)
-        return circuit.read_codes(place / "codes.txt", len(levels), vdd)
-
-    # Each pass runs as two halves side by side, because the passes are the bench's long path. Every frame
-    # resets TOP, so a half starts as a pass does.
     def convert(levels, trims):
         name = f"pass{len(passes) + 1}"
-        levels = list(levels)
-        halves = [levels[:len(levels) // 2], levels[len(levels) // 2:]]
-        with concurrent.futures.ThreadPoolExecutor(2) as runs:
-            found = list(runs.map(part, [f"{name}a", f"{name}b"], halves, [trims, trims]))
-        codes = found[0] + found[1]
-        passes.append((name, trims, levels, codes))
+        text = circuit.deck(header, netlist, list(levels), trims.vrefm, trims.rcal, vvp, title=f"convert {name}")
+        circuit.run(folder, text, name, netlist)
+        codes = circuit.read_codes(folder / "codes.txt", len(levels), vdd)
+        passes.append((name, trims, list(levels), codes))
         print(f"{name}: vrefm {trims.vrefm} rcal {trims.rcal} codes {codes}", flush=True)
         return codes
 

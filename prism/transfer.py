@@ -1,6 +1,7 @@
 """Ideal transfer of prism-vth and the figures taken from measured codes."""
 
 import math
+import numbers
 
 LSB_V = 4.000e-3          # one code at PIX
 CODE_AT_ZERO = 12         # 0 V is the middle of code 12, 4.0 V the middle of code 1012
@@ -24,7 +25,7 @@ def _checked(volts, codes):
     if len(volts) != len(codes) or len(volts) < 2:
         raise MeasurementError(f"need two or more inputs with a code each, got {len(volts)} inputs and {len(codes)} codes")
     for value in volts + codes:
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        if not isinstance(value, numbers.Real) or isinstance(value, bool) or not math.isfinite(value):
             raise MeasurementError(f"not a finite number: {value!r}")
     for code in codes:
         if not 0 <= code <= CODES - 1:

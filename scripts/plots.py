@@ -71,10 +71,10 @@ def spectrum(spec, corner, run, out):
     frequency_khz = np.arange(len(power)) * record["rate_hz"] / len(codes) / 1e3
     figure, axes = plt.subplots(figsize=(6, 3.2))
     axes.plot(frequency_khz[1:], power_db[1:], lw=0.6)
-    axes.set(xlabel="frequency (kHz)", ylabel="dBFS", ylim=(-130, 5),
-             title=f"Model at {corner}: 97.17 kHz, 4096 samples at 2 MS/s, SNDR {found.sndr_db:.1f} dB, "
-             f"HD2 {found.hd2_dbc:.1f} dBc, HD3 {found.hd3_dbc:.1f} dBc ({run})")
-    axes.title.set_fontsize(7)
+    axes.set(xlabel="frequency (kHz)", ylabel="power against the signal (dBc)", ylim=(-130, 5),
+             title=f"Model at {corner}: 97.17 kHz, 4096 samples at 2 MS/s, SNDR {found.sndr_db:.1f} dB,\n"
+             f"HD2 {found.hd2_dbc:.1f} dBc, HD3 {found.hd3_dbc:.1f} dBc, no mismatch ({run})")
+    axes.title.set_fontsize(8)
     axes.grid(alpha=0.3)
     small(figure, out / "spectrum.png")
 

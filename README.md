@@ -82,6 +82,28 @@ and rcal 5 and gave:
 | error (LSB) | +0.5 | 0.0 | -0.5 | 0.0 | -1.0 | -0.5 | -1.0 | -0.5 |
 | model code | 25 | 162 | 299 | 437 | 586 | 724 | 861 | 998 |
 
+### Model
+
+`prism/model.py` converts by charge balance at TOP, with the comparator's offset and noise, the kT/C
+noise of the sample and of the reset, and 0.5 % unit mismatch from fixed seeds. The `model` bench
+(`prism/model_bench.py`) first simulates the blocks at its corner (the extracted DAC's capacitances,
+TOP's capacitance and reset charge, the channel's charge table, the references at every trim code, the
+comparator's offset and noise), then calibrates each of 100 seeds with the circuit's own calibration
+function and takes DNL, INL and a 4096-point spectrum. The convert bench runs the same block
+simulations beside its circuit passes and compares the model's codes with the transistors' at the same
+trims. The datasheet describes each block run.
+
+### Logic
+
+`tb/prism_sar_tb.sv` converts 1418 inputs across the range, both ends and mid-scale included, through a
+charge-balance model of the DAC and comparator written in SystemVerilog, and checks every code and the
+frame's outputs on every half cycle. `tb/prism_sar_reset_tb.sv` starts from unknown inputs and counts
+outputs that stay unknown after reset, on the RTL and on the synthesised gate netlist. `flow/run.sh`
+takes prism_sar through the stock OpenROAD flow on sky130_fd_sc_hd at 24 MHz, with both clock edges
+constrained in `flow/prism_sar.sdc`, and times the routed block at ss (1.60 V, -40 C) and ff (1.95 V,
+-40 C) with a 5 % derate. The flow's timing showed the preset bits of UP dropping for up to 1.2 ns at
+edge 11.5, which the RTL no longer does (design notes).
+
 ### Mismatch
 
 `make mismatch` converts at tt over eight fixed mismatch seeds, on the extracted DAC. Its run on the
@@ -125,19 +147,22 @@ Other targets:
 | command | what it does |
 |---|---|
 | `make convert CORNER=ss_m20` | the typical conversion at another corner |
+| `make model CORNER=ss_m20` | the model on that corner's block runs: SNDR, DNL and INL met by 99 of 100 seeds, and the design review's model runs |
+| `make calibrate CORNER=ss_m20` | converts the two calibration inputs on the model at that corner and prints both trims (`vrefm=14 rcal=6`) |
+| `make plots RUN=...` | redraws the datasheet's curves from a finished `make test`, naming the run |
 | `make layout` | draws the capacitor DAC into `build/layout/prism_cdac.gds` and redraws `layout/prism_cdac.png` |
 | `make mismatch` | the convert bench at tt over eight fixed mismatch seeds, one run a core |
 | `make standin` | the convert bench on the DAC's schematic at tt, held to the raw-error limit |
 | `make crossed` | each block's shortest bench at the crossed corners of `review/crossed.toml` |
 | `make review` | the design-review benches |
 
-`make model` and `make calibrate` stop with an error until the model exists.
 
 ## Tools
 
 The project needs ngspice 45 (with the Icarus bridge `ivlng`), Icarus Verilog, Yosys with `read_slang`,
-KLayout with its Python module, Magic and Netgen, the sky130A kit under `$PDK_ROOT`, Python 3.11 with pytest, and `signoff`, the sign-off command of this
-workplace. `signoff run` judges every row of the specification over the corners. Its last line is
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout with its Python module, Magic and Netgen,
+the sky130A kit under `$PDK_ROOT`, Python 3.11 with pytest and NumPy (matplotlib for `make plots`
+only), and `signoff`, the sign-off command of this workplace. `signoff run` judges every row of the specification over the corners. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list `signoff/pending`, which CI prints.
 

@@ -8,10 +8,11 @@ midpoint, a preamplifier and StrongARM latch compare the top plate with VREFM, a
 runs one conversion in 12 cycles of a 24 MHz clock. Two 5-bit trims restore the offset and the gain
 after a two-point calibration.
 
-Every figure below names its source: the model (Python, on block simulations of the same corner),
-the schematic, transistors (the whole converter in ngspice with its logic), or the extracted layout
-(the drawn capacitor DAC, extracted by Magic). Unless a line says otherwise, every figure comes from the `.ci/run` of commit fef2670 on a clean
-clone on 2026-12-20, which ran `signoff run` on both configurations over the five corners.
+Every figure below names its source: the model (Python, on block simulations of the same corner), the
+schematic, transistors (the whole converter in ngspice with its logic), or the extracted layout (the
+drawn capacitor DAC, extracted by Magic). Unless a line says otherwise, every figure comes from the
+`.ci/run` of commit fef2670 on a clean clone on 2026-12-20, which ran `signoff run` on both
+configurations over the five corners.
 
 ## Pins
 
@@ -136,12 +137,45 @@ conversion.
 
 ## Curves
 
-CURVES
+The plots are drawn by `scripts/plots.py` from the run named in each title (`make plots RUN=...`
+after a sign-off run).
+
+![Transfer error after calibration at each corner](transfer_error.png)
+
+![DNL and INL of the model at tt, no mismatch](linearity.png)
+
+![Spectrum of the model at tt](spectrum.png)
+
+The drawn capacitor DAC, 512 units and 100 dummies (`make layout`, which redraws this picture):
+
+![Drawn capacitor DAC](../layout/prism_cdac.png)
 
 ## Area and power
 
-AREA_POWER
+| part | area | power at tt, 2 MS/s |
+|---|---|---|
+| capacitor DAC (drawn) | 16,422 um2 (152.8 x 107.5 um) | |
+| logic (routed by the stock flow) | 8,350 um2 die, 2,086 um2 of cells | |
+| analog blocks other than the DAC | not drawn | |
+| VDD (core, logic, comparator, references) | | 0.929 mW (0.516 mA) |
+| VDDH (front end, level shifters) | | 0.031 mW (6.2 uA) |
+| both supplies | | 0.960 mW, against 2.4 mW |
+| VREF14 (bench reference, not counted) | | 0.014 mW (10.2 uA) |
+
+The power bench runs the logic as its sky130_fd_sc_hd transistor netlist and averages the supply
+currents over two frames (power bench, same run).
 
 ## Open items
 
-OPEN_ITEMS
+- The raw error at nominal trims is 20.5 to 28.0 LSB on the extracted DAC against 16 LSB. Magic's
+  sky130A rules count about 0.6 fF of met4-to-met3 coupling in each drawn unit that the MIM top plate
+  shields in silicon, so the extracted unit is 3 % larger than the kit's model and the sampling capacitor,
+  still a schematic, is not. The trims reach it (rcal 2 to 6). On the DAC's schematic the raw error is
+  2.75 LSB at tt. For the same reason rcal keeps only 2 to 6 steps towards zero on the extracted DAC,
+  against 8.8 steps for four sigma of the buffers' offsets.
+- INL (stretch) is 0.556 LSB at sf_m20 against 0.5 LSB. The sampling switch's bow is largest there.
+- The reset release is not synchronised inside the block (see Pins).
+- The whole-circuit benches drive the DAC from the logic with no gate delay. The routed logic takes up
+  to 3.2 ns from the falling edge to an output at the slow corner, which leaves the DAC 17.6 ns of the
+  half cycle; this has not been simulated.
+- Only the DAC is drawn. Every other block was simulated from its schematic with estimated wire loads.

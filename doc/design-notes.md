@@ -110,6 +110,12 @@ Each entry is a failure met while building the converter: what was seen, why, an
 - Cause: each code is a fresh operating point of the ladder, three muxes and three buffers.
 - Fix: the muxes carry no DC current, so a code's reference is its tap plus the buffer's offset. The run takes every tap from one operating point and the buffers' offsets at codes 0, 16 and 31, interpolated between. It takes 20 s and matched 32 separate operating points at tt within 10 uV, the resolution of the printed values.
 
+## Splitting the convert passes changed their codes
+
+- Symptom: to shorten the sign-off, each convert pass was run as two decks of four conversions side by side. At four of the five corners the first pass then gave one code less at one of the four 3.8 V levels than the single deck (tt: 938, 938, 938, 939 against 938, 938, 939, 939). The run was no shorter either, because the machine was already CPU-bound.
+- Cause: the second deck's first conversion follows the start-up rather than four earlier conversions. What carries over from one frame to the next was not pinned down; the reference rails' average load is one candidate.
+- Fix: the passes run as single decks again, as the converter runs in use.
+
 ## Trim reach against four sigma of offset and gain
 
 This entry is a check rather than a failure. The trims must take out the systematic error that the calibration finds at each corner plus four sigma of the random part.
