@@ -68,7 +68,7 @@ made them, and a finding whose test is not built yet says so.
      - medium
      - comparator noise <= 200 uV, smooth INL <= 0.35 LSB, droop and settling <= 0.1 LSB rms
      - the model's SNDR with HD2, HD3 and noise floor apart; ``cmp_noise`` bench
-     - SNDR met by 99 of 100 seeds 58.29 (ff_85) to 59.43 dB (ss_m20) against 55 dB. Without mismatch at tt: SNDR 59.75 dB, HD2 -86.4 dBc, HD3 -86.0 dBc, noise 0.362 LSB rms, so the noise dominates; the largest harmonic is HD2 at sf_m20 (-75.6 dBc), where the sampling switch's bow is largest. Comparator noise estimate 113 to 163 uV over the corners (preamplifier from .noise, latch by a hand formula)
+     - SNDR met by 99 of 100 seeds 58.29 (ff_85) to 59.45 dB (ss_m20) against 55 dB. Without mismatch at tt: SNDR 59.76 dB, HD2 -86.2 dBc, HD3 -86.3 dBc, noise 0.362 LSB rms, so the noise dominates; the largest harmonic is HD2 at sf_m20 (-75.6 dBc), where the sampling switch's bow is largest. Comparator noise estimate 113 to 163 uV over the corners (preamplifier from .noise, latch by a hand formula)
    * - DR-10
      - calibration read single codes: up to 3.05 LSB after calibration
      - high
@@ -87,7 +87,7 @@ Runs
 - ``channel``, ``startup`` and the crossed corners are from ``make crossed`` and ``signoff sim`` runs on
   2026-12-20, recorded in the notes on crossed corners. ``switch_ron`` was not run again, because the switches did not change.
 - ``make mismatch`` ran on the circuit of commit 08125bf on 2026-12-20 (README).
-- The model's figures (DR-1, DR-9, DR-10) are from the ``model`` bench in the ``.ci/run`` of commit fef2670
+- The model's figures (DR-1, DR-9, DR-10) are from the ``model`` bench in the ``.ci/run`` of commit 7bc64c2
   on 2026-12-20, at every corner.
 
 Every block but the DAC was simulated from its schematic with estimated wire loads.

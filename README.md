@@ -26,7 +26,7 @@ sky130_fd_sc_hd cells. Every analog block is simulated as transistors together w
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit fef2670 on 2026-12-20
+The figures below come from one run of `.ci/run` on a clean clone of commit 7bc64c2 on 2026-12-20
 (`make test`, which runs `signoff run` on both configurations in `signoff/`; verdicts SIGNOFF PASS for
 prism_cdac and SIGNOFF OPEN for prism). The capacitor DAC is drawn (`make layout`), and every
 whole-circuit figure below was simulated on its Magic extraction. The other blocks were simulated from
@@ -41,7 +41,7 @@ curves.
 | transfer error at the eight inputs, after calibration | within +-3 LSB | 1.0 LSB at every corner | all | transistors, extracted DAC |
 | model against transistors at the eight inputs | within +-1.5 LSB | 1 code at every corner | all | model and transistors |
 | \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.457 to 0.484 LSB, no missing code | ff_85 | model |
-| SNDR, 97.17 kHz full-range sine, met by 99 of 100 seeds | at least 55 dB | 58.29 to 59.43 dB | ff_85 | model |
+| SNDR, 97.17 kHz full-range sine, met by 99 of 100 seeds | at least 55 dB | 58.29 to 59.45 dB | ff_85 | model |
 | SNDR (stretch) | at least 58 dB | met, 58.29 dB at worst | ff_85 | model |
 | \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.391 to 0.556 LSB, missed at sf_m20 | sf_m20 | model |
 | raw error at the calibration inputs, nominal trims | at most 16 LSB | 20.5 to 28.0 LSB, open (see below) | ff_85 | transistors, extracted DAC |
@@ -125,13 +125,19 @@ gain shift described above.
 
 ### CI time
 
-`make test` took 897 s on 8 cores in the run above, while a design-review run used two more cores, and
-725 s on an otherwise idle machine in a second clean-clone run (commit 615d82e, the same figures). Its
-processes used 80 to 82 minutes of CPU time, and the longest single job is the convert bench at one
-corner (about 15 minutes), so a 2-core machine needs about 45 minutes. The convert bench is the longest part:
-three transient runs of eight conversions each at every corner. What is still open is listed in
-`signoff/pending`, and the design review's tests are in `doc/design_review.rst`. The crossed corners,
-which run outside CI, are in `doc/crossed-corners.md`.
+`make test` took 3099 s (52 minutes) on 8 cores in the run above, against an aim of 30 minutes, and its
+processes used 352 minutes of CPU time. The convert bench is the long path. Each of its three passes at
+a corner is one transient run of eight conversions, and one pass took 9.2 minutes on an idle core of
+this machine (tt, timed alone on 2026-12-20). Under the load of the other benches the passes took 12 to
+17 minutes each. The clean-clone runs before the model existed used 80 CPU minutes in all for 18
+such passes and everything else, so each pass then took under half of today's 9.2 minutes. The decks
+have changed since only in the logic's handling of the preset bits. The model's
+block runs add about 4 CPU minutes at each corner in the model bench, in the convert bench and in the
+planted comparator fault. They run at a lower priority, so the passes keep the cores. The overrun is
+listed in `signoff/pending`.
+
+What is still open is listed in `signoff/pending`, and the design review's tests are in
+`doc/design_review.rst`. The crossed corners, which run outside CI, are in `doc/crossed-corners.md`.
 
 ## Commands
 

@@ -11,7 +11,7 @@ after a two-point calibration.
 Every figure below names its source: the model (Python, on block simulations of the same corner), the
 schematic, transistors (the whole converter in ngspice with its logic), or the extracted layout (the
 drawn capacitor DAC, extracted by Magic). Unless a line says otherwise, every figure comes from the
-`.ci/run` of commit fef2670 on a clean clone on 2026-12-20, which ran `signoff run` on both
+`.ci/run` of commit 7bc64c2 on a clean clone on 2026-12-20, which ran `signoff run` on both
 configurations over the five corners.
 
 ## Pins
@@ -48,8 +48,10 @@ register on CLK.
 | PIX during sampling | at most VDDH + 0.3 V |
 
 Power up VDDH and VDD before PIX is driven. With either supply absent and PIX at 4.0 V, at most
-0.8 uA flows from PIX (startup bench, every corner), because the well of the sampling switch follows
-the higher of PIX and VDDH, and every 5 V switch is held off while VDD is absent.
+0.8 uA flows from PIX, because the well of the sampling switch follows the higher of PIX and VDDH, and
+every 5 V switch is held off while VDD is absent. This figure is from the startup bench at every corner
+and crossed corner, in the `signoff sim` and `make crossed` runs of 2026-12-20 that the design review
+lists under DR-7.
 
 ## Conversion frame
 
@@ -60,11 +62,14 @@ A frame is 12 clock cycles (500 ns). Edges are counted from the frame's first ri
 | 11.5 of the frame before | CODE and VALID registered; CH off; TOP reset to VREFM; bits 256, 16, 2 and 1 set to VREFT (the preset) and the rest to the midpoint; SAMP on |
 | 0.5 | TOP reset off |
 | 1 | preset released to the midpoint; SAMP off, which is the sampling instant after about 62 ns of acquisition |
-| 1 + 4 to 8 ns | CH on, after a delay in the channel that keeps SAMP and CH apart at every corner |
+| 1 + 4 to 8 ns | CH on, after a delay in the channel that keeps SAMP and CH apart (3.9 to 7.5 ns over the corners in the channel bench, design review DR-2) |
 | 2 to 11 | one decision on each rising edge; the logic registers it at the following falling edge and moves that bit's capacitor |
 
 The ideal transfer puts 0 V at the middle of code 12 and 4.0 V at the middle of code 1012, 4.000 mV a
-code. The eight test inputs are 0.050, 0.600, 1.150, 1.700, 2.300, 2.850, 3.400 and 3.950 V.
+code. The eight test inputs are 0.050, 0.600, 1.150, 1.700, 2.300, 2.850, 3.400 and 3.950 V. Because
+the comparator decides against VREFM itself, the nominal transfer puts 0 V on the edge of codes 11 and
+12, half an LSB below the ideal one. The vrefm trim moves in whole LSB, so the calibration leaves up to
+half an LSB of that offset.
 
 ## Calibration
 
@@ -73,7 +78,7 @@ The two trims are set once for each part, at its temperature and supplies:
 1. Set both trims to 16 and convert 0.200 V and 3.800 V, each at four levels a quarter LSB apart
    (for example 0.1985, 0.1995, 0.2005 and 0.2015 V), and take the mean code of each.
 2. Set rcal from the slope between the two means (0.25 % a step), then vrefm so that the errors at the
-   two inputs balance (1 LSB a step, a higher code moving every code down).
+   two inputs balance (1 LSB a step; each step up moves every code down by one).
 3. Convert the eight levels again at those trims, solve again, and move each trim by at most one step.
 
 `make calibrate CORNER=...` runs this procedure on the model. The convert bench runs the same Python
@@ -91,7 +96,7 @@ Each range runs from the best to the worst corner, and the worst corner is named
 | transfer error at the eight inputs, after calibration | within +-3 LSB | 1.0 LSB at every corner | all | transistors, extracted DAC |
 | model against transistors at the eight inputs, same trims | within +-1.5 LSB | 1 code at every corner | all | model and transistors |
 | \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.457 to 0.484 LSB, no missing code in 500 seeds | ff_85 | model, extracted DAC |
-| SNDR, 97.17 kHz full-range sine, 4096 samples, met by 99 of 100 seeds | at least 55 dB (58 dB stretch) | 58.29 to 59.43 dB | ff_85 | model |
+| SNDR, 97.17 kHz full-range sine, 4096 samples, met by 99 of 100 seeds | at least 55 dB (58 dB stretch) | 58.29 to 59.45 dB | ff_85 | model |
 | \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.391 to 0.556 LSB, missed at sf_m20 | sf_m20 | model |
 | raw error at the calibration inputs, nominal trims | at most 16 LSB | 20.5 to 28.0 LSB, open (see open items) | ff_85 | transistors, extracted DAC |
 | the same on the DAC's schematic (stand-in) | at most 16 LSB | 2.75 LSB | tt only | transistors, DAC schematic |
