@@ -73,13 +73,14 @@ convert: build
 # the model on this corner's block runs: SNDR, DNL and INL, each met by 99 of 100 seeds of unit mismatch
 model: build
 	signoff sim signoff/prism.toml model --corner $(CORNER) --out build/model || true
-	@grep -E "^(nominal|DR-|vrefm=|dnl_lsb|inl_lsb|sndr_db|hd2_dbc|hd3_dbc|noise_lsb_rms|cmp_noise_uv)" \
+	@grep -E "^(nominal|DR-|calibrated trims|dnl_lsb|inl_lsb|sndr_db|hd2_nominal_dbc|hd3_nominal_dbc|noise_nominal_lsb_rms|cmp_noise_uv)" \
 	    build/model/spec/model/$(CORNER)/command.log
 
 # the two calibration inputs converted on the model, and the trims that they give
 calibrate: build
 	signoff sim review/model.toml calibrate --corner $(CORNER) --out build/calibrate || true
-	@grep -E "^vrefm=[0-9]+ rcal=[0-9]+$$" build/calibrate/spec/calibrate/$(CORNER)/command.log
+	@sed -nE "s/^calibrated trims: vrefm ([0-9]+) rcal ([0-9]+)$$/vrefm=\1 rcal=\2/p" build/calibrate/spec/calibrate/$(CORNER)/command.log | grep . \
+	    || { echo "make calibrate: no trims in build/calibrate/spec/calibrate/$(CORNER)/command.log" >&2; exit 1; }
 
 layout: build/layout/prism_cdac.gds
 

@@ -2,6 +2,7 @@ settling of the top plate at its reset and at the first decision, after the prev
 .include $ROOT/spice/prism_channel.spice
 .include $ROOT/spice/prism_line.spice
 .include $ROOT/spice/prism_refdrv.spice
+.include $ROOT/spice/prism_refdrv_net.spice
 .include $ROOT/spice/prism_analog.spice
 .param vddh=5.0 level=2.0 prev=0
 .include board.inc

@@ -2,6 +2,7 @@ settling of the top plate after the largest DAC steps, with the rails' full RLC 
 .include $ROOT/spice/prism_channel.spice
 .include $ROOT/spice/prism_line.spice
 .include $ROOT/spice/prism_refdrv.spice
+.include $ROOT/spice/prism_refdrv_net.spice
 .include $ROOT/spice/prism_analog.spice
 .param vddh=5.0
 .include board.inc

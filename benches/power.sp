@@ -2,6 +2,7 @@ power of prism-vth at 2 MS/s, tt, with the logic as kit transistor cells
 .include $ROOT/spice/prism_channel.spice
 .include $ROOT/spice/prism_line.spice
 .include $ROOT/spice/prism_refdrv.spice
+.include $ROOT/spice/prism_refdrv_net.spice
 .include $ROOT/spice/prism_analog.spice
 .include $ROOT/build/rtl/prism_sar_gates.spice
 .param vddh=5.0
@@ -30,7 +31,7 @@ CLV valid 0 5f
 
 * CONVERTER
 XA pix voff clk samp ch rst_top cmp_en up0 up1 up2 up3 up4 up5 up6 up7 up8 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 cmp vref14
-+ thi tlo tlo tlo thi thi tlo tlo tlo thi padt padm padb vdd vddh 0 prism_analog
++ tlo tlo tlo tlo thi tlo tlo tlo tlo thi padt padm padb vdd vddh 0 prism_analog
 
 * TWO FRAMES AFTER THE FIRST
 .options klu trtol=1

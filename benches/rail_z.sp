@@ -6,8 +6,9 @@ rail_z: reference levels, trim steps and the DAC rails' impedance (DR-3), with p
 .include $ROOT/spice/prism_refbuf_n.spice
 .include $ROOT/spice/prism_refbuf_p.spice
 .include $ROOT/spice/prism_refdrv.spice
+.include $ROOT/spice/prism_refdrv_net.spice
 
-* SUPPLIES, BENCH REFERENCE THROUGH 1 KOHM, BIAS BLOCK
+* SUPPLIES, BENCH REFERENCE THROUGH 100 OHM, BIAS BLOCK
 VDD vdd 0 {vdd}
 VREF vref 0 1.4
 RREF vref vref14 100

@@ -4,6 +4,7 @@ refbuf_offset: input offset of the three reference buffers, unity gain under the
 .include $ROOT/spice/prism_refbuf_n.spice
 .include $ROOT/spice/prism_refbuf_p.spice
 .include $ROOT/spice/prism_refdrv.spice
+.include $ROOT/spice/prism_refdrv_net.spice
 
 * SUPPLY AND BIAS FROM THE 1.4 V BENCH REFERENCE THROUGH 100 OHM
 VDD vdd 0 {vdd}

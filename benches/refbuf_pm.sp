@@ -4,6 +4,7 @@ refbuf_pm: loop gain of the three reference buffers under their full load (Rs, p
 .include $ROOT/spice/prism_refbuf_n.spice
 .include $ROOT/spice/prism_refbuf_p.spice
 .include $ROOT/spice/prism_refdrv.spice
+.include $ROOT/spice/prism_refdrv_net.spice
 
 * SUPPLIES: VDDB FEEDS THE THREE BUFFERS ONLY, SO ITS CURRENT IS THEIRS
 VDD vdd 0 {vdd}

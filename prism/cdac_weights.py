@@ -10,18 +10,19 @@ CODES = 1024
 
 
 def steps(weights):
-    """Charge added by an UP and taken by a DN decision, MSB first. Every group starts in the middle state (half A at
-    VREFT, half B at VREFB): UP moves half B to VREFT (+2 C_kB), DN moves half A to VREFB (-2 C_kA); bit 1 moves
-    from VREFM to VREFT or VREFB (+-C_0)."""
-    return [(2 * weights[f"b{k}b"], 2 * weights[f"b{k}a"]) for k in GROUPS] + [(weights["b0"], weights["b0"])]
+    """Charge taken from TOP by a high decision and given by a low one, MSB first, in units of C times R. Every group
+    starts in the middle state (half A at VREFT, half B at VREFB). A high decision (TOP above VREFM) sets DN, which
+    moves half A to VREFB (-2 C_kA); a low one sets UP, which moves half B to VREFT (+2 C_kB). Bit 1 moves from
+    VREFM to VREFB or VREFT (-+C_0)."""
+    return [(2 * weights[f"b{k}a"], 2 * weights[f"b{k}b"]) for k in GROUPS] + [(weights["b0"], weights["b0"])]
 
 
 def convert(charge, moves):
     """The SAR's code for an input charge: ten decisions, the last with no move after it."""
     level, code = 0.0, 0
-    for up, down in moves:
+    for taken, given in moves:
         decision = charge > level
-        level += up if decision else -down
+        level += taken if decision else -given
         code = 2 * code + decision
     return 2 * code + (charge > level)
 

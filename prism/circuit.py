@@ -11,7 +11,7 @@ FRAME = 12 * T_CLK
 CLOCK_DELAY = 20e-9
 RESET_RELEASE = 90e-9
 FIRST_EDGE = CLOCK_DELAY + 2 * T_CLK     # frame edge 0 of the first conversion
-UPPER_LEVELS = ["prism_channel", "prism_line", "prism_refdrv", "prism_analog"]
+UPPER_LEVELS = ["prism_channel", "prism_line", "prism_refdrv", "prism_refdrv_net", "prism_analog"]
 LOGIC_SOURCES = ["rtl/prism_sar.sv", "rtl/prism_sar_cosim.sv"]
 
 # d_cosim lists a vector most significant bit first

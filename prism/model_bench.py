@@ -76,7 +76,7 @@ def main():
     trims, record = calibrated(blocks, None, 1)
     low, high = record["raw_errors_lsb"]
     print(f"model raw errors at nominal trims: {low:+.2f} and {high:+.2f} LSB")
-    print(f"vrefm={trims.vrefm} rcal={trims.rcal}")
+    print(f"calibrated trims: vrefm {trims.vrefm} rcal {trims.rcal}")
     if args.calibrate:
         return 0
     edges = Converter(blocks, trims.vrefm, trims.rcal).transitions()
@@ -114,9 +114,11 @@ def main():
     print(f"dnl_lsb = {met_by(dnl, MEET):.4f}")
     print(f"inl_lsb = {met_by(inl, MEET):.4f}")
     print(f"sndr_db = {-met_by([-value for value in sndr], MEET):.3f}")
-    print(f"hd2_dbc = {spectrum.hd2_dbc:.2f}")
-    print(f"hd3_dbc = {spectrum.hd3_dbc:.2f}")
-    print(f"noise_lsb_rms = {spectrum.noise_lsb_rms:.4f}")
+
+    # The distortion and the noise floor apart, from the model without mismatch
+    print(f"hd2_nominal_dbc = {spectrum.hd2_dbc:.2f}")
+    print(f"hd3_nominal_dbc = {spectrum.hd3_dbc:.2f}")
+    print(f"noise_nominal_lsb_rms = {spectrum.noise_lsb_rms:.4f}")
     print("cmp_noise_uv is an estimate from .noise (preamplifier) and a hand formula (latch), as in the cmp_noise bench")
     print(f"cmp_noise_uv = {blocks.noise_uv:.2f}")
     return 0

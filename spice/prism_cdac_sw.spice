@@ -66,8 +66,8 @@ XM0 UP0 DN0 VSS VSS VDD VDD gm0 sky130_fd_sc_hd__nor2_1 $ middle state when neit
 XMB0 gm0 VSS VSS VDD VDD gmb0 sky130_fd_sc_hd__inv_1 $ complement for the middle switch's pfet
 XP0 B0 gu0 VREFT VREFT sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit; 1 um, because narrower devices lose their drive to the narrow-width threshold
 XN0 B0 gd0 VREFB VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit; 1 um, as XP0
-XMN0 B0 gm0 VREFM VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ lvt: 0.9 V leaves little gate drive at ss_m20
-XMP0 B0 gmb0 VREFM VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pairs with the nfet around 0.9 V
+XMN0 B0 gm0 VREFM VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt: 0.9 V leaves little gate drive at ss_m20; 1 um, as XP0
+XMP0 B0 gmb0 VREFM VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pairs with the nfet around 0.9 V
 
 * TOP RESET TO VREFM
 * 5 V nfet on a VDDH gate: 3.6 V of drive at 0.9 V where a 1.8 V switch has none at ss_m20

@@ -27,22 +27,24 @@ def test_ideal_weights_give_unit_steps():
     assert max(abs(value) for value in dnl(ideal())) < 1e-9
 
 
-def test_a_heavy_half_b_widens_the_code_above_mid_scale():
-    found = dnl(ideal(b8b=129))
+# A high decision moves half A (DN), as prism_sar and prism_cdac_sw do, so half A sets the codes above mid-scale
+def test_a_heavy_half_a_widens_the_code_above_mid_scale():
+    found = dnl(ideal(b8a=129))
     assert found[511] == pytest.approx(WIDER)  # code 512
     assert found[510] == pytest.approx(1022 / 1024 - 1)
     assert max(found) == pytest.approx(WIDER)
 
 
-def test_a_heavy_half_a_widens_the_code_below_mid_scale():
-    found = dnl(ideal(b8a=129))
+def test_a_heavy_half_b_widens_the_code_below_mid_scale():
+    found = dnl(ideal(b8b=129))
     assert found[510] == pytest.approx(WIDER)  # code 511
     assert found[511] == pytest.approx(1022 / 1024 - 1)
 
 
-def test_a_light_half_b_loses_the_code_above_mid_scale():
-    found = dnl(ideal(b8b=127.5))
+def test_a_light_half_a_loses_the_code_above_mid_scale():
+    found = dnl(ideal(b8a=127.5))
     assert found[511] == pytest.approx(-1)
+    assert found[510] == pytest.approx(1022 / 1024 - 1, abs=0.01)
 
 
 def test_bit_one_twice_its_size_loses_every_fourth_code():

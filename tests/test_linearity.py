@@ -107,11 +107,12 @@ def test_two_missing_codes_are_counted():
     assert linearity(edges).missing == 2
 
 
-def test_the_dac_bisection_loses_code_512_with_a_light_half_b():
+@pytest.mark.parametrize("half, code", [("b8a", 512), ("b8b", 511)])
+def test_the_dac_bisection_loses_the_code_of_a_light_half(half, code):
     weights = {net: 19.5 * count for net, count in UNITS.items()}
-    weights["b8b"] = 19.5 * 127.5
+    weights[half] = 19.5 * 127.5
     edges = transitions(weights)
-    assert dnl(edges)[512] == pytest.approx(-1)
+    assert dnl(edges)[code] == pytest.approx(-1)
     assert linearity(edges).missing == 1
 
 

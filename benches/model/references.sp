@@ -1,5 +1,6 @@
 model block run: VREFT, VREFM and VREFB at DC, and the ladder's taps
 .include $ROOT/spice/prism_refdrv.spice
+.include $ROOT/spice/prism_refdrv_net.spice
 .include $ROOT/benches/board.inc
 .param code=16
 

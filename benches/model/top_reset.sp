@@ -2,6 +2,7 @@ model block run: TOP's reset charge and capacitance on the DAC, with CH open
 .include $ROOT/spice/prism_channel.spice
 .include $ROOT/spice/prism_line.spice
 .include $ROOT/spice/prism_refdrv.spice
+.include $ROOT/spice/prism_refdrv_net.spice
 .include $ROOT/spice/prism_analog.spice
 .param vddh=5.0
 .include board.inc
