@@ -6,14 +6,14 @@ export TMPDIR := /tmp
 
 RTL := rtl/prism_sar.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CONVERT_LOG = build/signoff/prism.sim.convert/spec/convert/$(1)/command.log
+CONVERT_LOG = build/convert/spec/convert_circuit/$(1)/command.log
 
-.PHONY: all build deps test unit signoff standin typical convert calibrate model layout plots review mismatch clean
+.PHONY: all build deps test unit signoff typical convert calibrate model layout plots review mismatch clean
 
 all: build
 
 # BUILD FROM SOURCE
-build: build/rtl/prism_sar_cosim.vvp build/rtl/prism_sar_gates.spice build/layout/prism_cdac.gds
+build: build/rtl/prism_sar_cosim.vvp build/rtl/prism_sar_gates.spice build/layout/prism_cdac.gds build/layout/prism_cs.gds
 
 build/rtl/prism_sar_cosim.vvp: $(RTL) rtl/prism_sar_cosim.sv
 	mkdir -p $(@D)
@@ -35,39 +35,30 @@ test: deps build unit signoff
 unit: deps
 	$(PYTHON) -m pytest -q
 
-# The configurations and the stand-in for the function rows (signoff/pending says why) run side by side
+# SIGN-OFF: JOBS SIMULATIONS AT A TIME
+# Every bench run keeps one core busy (PRISM_BENCH_CORES=1, the flow on NUM_CORES=1), so that signoff's -j counts
+# cores. The two drawn capacitors take under a minute and go first; prism.toml then takes every core.
+JOBS ?= $(shell nproc)
+OTHER_CONFIGS := $(filter-out signoff/prism.toml,$(CONFIGS))
+
 signoff: build
-	@status=0; pids=""; \
-	$(MAKE) --no-print-directory standin > build/standin.log 2>&1 & standin=$$!; \
-	for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    signoff run $$config -j $$(nproc) > build/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	@export PRISM_BENCH_CORES=1 NUM_CORES=1; status=0; \
+	for config in $(OTHER_CONFIGS) signoff/prism.toml; do \
+	    signoff run $$config -j $(JOBS) > build/signoff_$$(basename $$config .toml).log 2>&1 || status=1; \
 	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do \
+	for config in $(OTHER_CONFIGS) signoff/prism.toml; do \
 	    echo "=== signoff run $$config"; cat build/signoff_$$(basename $$config .toml).log; \
 	done; \
-	wait $$standin || status=1; \
-	echo "=== stand-in: the convert bench on the DAC's schematic at tt"; cat build/standin.log; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
-# STAND-IN FOR THE FUNCTION ROWS: RAW ERROR AT NOMINAL TRIMS ON THE DAC'S SCHEMATIC, AT TT
-STANDIN_LOG := build/standin/spec/convert/tt/command.log
-
-standin: build
-	signoff sim signoff/prism.toml convert --corner tt --schematic --out build/standin || true
-	@awk '/^raw_error_lsb = / { found = 1; value = $$3 } \
-	    END { if (!found) { print "stand-in: no raw_error_lsb in $(STANDIN_LOG)"; exit 1 } \
-	          printf "stand-in: raw error %s LSB at nominal trims, on the DAC schematic at tt (at most 16)\n", value; \
-	          exit !(value + 0 <= 16) }' $(STANDIN_LOG)
-
 # USER TARGETS
+# make typical and make convert calibrate on the circuit itself, three passes in turn before the test pass
 typical: build
-	signoff sim signoff/prism.toml convert --corner tt || true
+	signoff sim review/circuit.toml convert_circuit --corner tt --out build/convert || true
 	@grep -E "^(input|raw_|vrefm_trim|rcal_trim|code_span|transfer_error)" $(call CONVERT_LOG,tt)
 
 convert: build
-	signoff sim signoff/prism.toml convert --corner $(CORNER) || true
+	signoff sim review/circuit.toml convert_circuit --corner $(CORNER) --out build/convert || true
 	@grep -E "^(input|raw_|vrefm_trim|rcal_trim|code_span|transfer_error)" $(call CONVERT_LOG,$(CORNER))
 
 # the model on this corner's block runs: SNDR, DNL and INL, each met by 99 of 100 seeds of unit mismatch
@@ -82,7 +73,7 @@ calibrate: build
 	@sed -nE "s/^calibrated trims: vrefm ([0-9]+) rcal ([0-9]+)$$/vrefm=\1 rcal=\2/p" build/calibrate/spec/calibrate/$(CORNER)/command.log | grep . \
 	    || { echo "make calibrate: no trims in build/calibrate/spec/calibrate/$(CORNER)/command.log" >&2; exit 1; }
 
-layout: build/layout/prism_cdac.gds
+layout: build/layout/prism_cdac.gds build/layout/prism_cs.gds
 
 # the datasheet's curves, from a finished sign-off run; RUN names that run in each plot
 SPEC ?= build/signoff/prism/spec
@@ -90,9 +81,12 @@ plots:
 	@test -n "$(RUN)" || { echo "make plots: name the run, as RUN='CI run of commit ...'" >&2; exit 1; }
 	$(PYTHON) scripts/plots.py --spec $(SPEC) --run "$(RUN)"
 
-# the script also redraws layout/prism_cdac.png, the committed picture of the array
-build/layout/prism_cdac.gds: layout/prism_cdac.py
+# each script also redraws its cell's committed picture, layout/prism_cdac.png or layout/prism_cs.png
+build/layout/prism_cdac.gds: layout/prism_cdac.py layout/mim_unit.py
 	$${PYTHON_EXE:-python3} layout/prism_cdac.py
+
+build/layout/prism_cs.gds: layout/prism_cs.py layout/mim_unit.py
+	$${PYTHON_EXE:-python3} layout/prism_cs.py
 
 # DESIGN-REVIEW RUNS, LONGER THAN CI; EACH LOG IS KEPT UNDER build/review
 REVIEW_RUNS := channel:tt,ss_m20,ss_85,sf_m20,ff_85 startup:tt,sf_m20,ff_85 rail_z:tt,ss_m20,ff_85 \
@@ -107,11 +101,12 @@ review: build
 	    signoff sim signoff/prism.toml $$bench --corner $$corners 2>&1 | tee build/review/$$bench.log; \
 	done
 
-# MISMATCH: THE CONVERT BENCH AT TT OVER EIGHT FIXED SEEDS, ONE RUN A CORE; EACH LOG IS KEPT UNDER build/mismatch
+# MISMATCH: THE CONVERT BENCH AT TT OVER EIGHT FIXED SEEDS, EACH CALIBRATED ON ITS OWN CIRCUIT
+# One core a seed, its passes and block runs in turn; each log is kept under build/mismatch
 mismatch: build
-	signoff sim review/mismatch.toml convert --corner tt -j $$(nproc) --out build/mismatch 2>&1 | tee build/mismatch.log
+	PRISM_BENCH_CORES=1 signoff sim review/mismatch.toml convert_circuit --corner tt -j $(JOBS) --out build/mismatch 2>&1 | tee build/mismatch.log
 	@for seed in 1 2 3 4 5 6 7 8; do \
-	    log=build/mismatch/spec/convert/tt_sample_$$seed/command.log; \
+	    log=build/mismatch/spec/convert_circuit/tt_sample_$$seed/command.log; \
 	    [ -s $$log ] || { echo "make mismatch: seed $$seed left no log ($$log)" >&2; exit 1; }; \
 	    grep -q "^transfer_error_lsb" $$log || { echo "make mismatch: seed $$seed did not finish ($$log)" >&2; exit 1; }; \
 	    printf "seed %s: " $$seed; \

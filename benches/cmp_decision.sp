@@ -11,6 +11,7 @@ prism_comparator decision time at 0.16 mV overdrive, both polarities, and VDD cu
 *   XDUTD  k = 2 at INN + 190 mV, step -190 mV at k + 0.5, k = 3 at INN - 0.16 mV: OUT falls, measured
 .include $ROOT/spice/prism_comparator.spice
 .include $ROOT/spice/prism_bias.spice
+.include $ROOT/spice/prism_refdrv_net.spice
 
 * SUPPLIES: the comparator on its own source so that ivdd_ua is its current alone
 VDDC vddc 0 {vdd}
@@ -25,10 +26,17 @@ RBT ibt vddl 1k
 RBM ibm vddl 1k
 RBB ibb vddl 1k
 
-* INN: VREFM at 0.9 V through the reference line (50 Ohm, 20 pF at INN)
+* INN: VREFMC, 2 pF at the end of the comparator's own line from PADM, as in the circuit. The buffer
+* is a source of 1 Ohm, its closed-loop output resistance. Above the pad's 80 kHz corner PADM is held by
+* the bond wire and 100 nF, not by the buffer. Each comparator has a line and a pad of its own.
 VINN vrefm 0 0.9
-RINN vrefm inn 50
-CINN inn 0 20p
+VOUTT outt 0 1.3
+VOUTB outb 0 0.5
+RBUFM vrefm outm 1
+XNET outt outm outb padt padm padb vreft vrefb inn 0 prism_refdrv_net
+LPM padm em1 1n
+RPM em1 em2 50m
+CPM em2 0 100n
 
 * INP: TOP, a 13 pF node fed through 1 kOhm from INN's level plus the overdrive
 VINP0 vinp0 0 0.9
@@ -67,13 +75,19 @@ XBIASD vr14d ibiasd ibtd ibmd ibbd vddl 0 prism_bias
 RBTD ibtd vddl 1k
 RBMD ibmd vddl 1k
 RBBD ibbd vddl 1k
-RINNU vrefm innu 50
-CINNU innu 0 20p
-RINND vrefm innd 50
-CINND innd 0 20p
+RBUFMU vrefm outmu 1
+XNETU outt outmu outb padtu padmu padbu vreftu vrefbu innu 0 prism_refdrv_net
+LPMU padmu emu1 1n
+RPMU emu1 emu2 50m
+CPMU emu2 0 100n
+RBUFMD vrefm outmd 1
+XNETD outt outmd outb padtd padmd padbd vreftd vrefbd innd 0 prism_refdrv_net
+LPMD padmd emd1 1n
+RPMD emd1 emd2 50m
+CPMD emd2 0 100n
 
 * TOP: 13 pF, held at its start level until 60 ns, then floating (switch off at 1e13 Ohm, tau 130 s).
-* The step source moves 0.8 V with a 150 ps edge through 700 Ohm (bit 256's switch at ss_85) into 3.1 pF,
+* The step source moves 0.8 V with a 150 ps edge through 700 Ohm (slower than bit 256's switch at ss_85) into 3.1 pF,
 * which gives the 190 mV MSB step on 13 pF. The control script trims the start levels (VTRU, VTRD) so
 * that each TOP ends exactly 0.16 mV from its INN.
 VLEVU levcu 0 0.70939
@@ -114,10 +128,10 @@ save v(vddc) v(clk) v(out) i(vddc) v(clkr) v(outu) v(outd) v(inpu) v(innu) v(inp
 * Short passes find where each floating TOP ends (at 250 ns, after the decision at k = 3) and move its
 * start level onto the target by secant steps. TOP keeps its charge, not its voltage, and the
 * comparator's input capacitance differs between overload and balance, so one plain step is not enough.
-* Every pass caps the step at 20 ps, as the last one does, so the final level agrees between passes to
+* Every pass caps the step at 50 ps, as the last one does, so the final level agrees between passes to
 * well below 1 uV.
 * The steps go to the small trim sources, because a substituted value keeps only six digits.
-tran 20p 260n 0 20p
+tran 50p 260n 0 50p
 meas tran endu find v(inpu) at=250n
 meas tran endun find v(innu) at=250n
 meas tran endd find v(inpd) at=250n
@@ -136,7 +150,7 @@ set std1 = $&td
 repeat 2
   alter vtru dc = $stu1
   alter vtrd dc = $std1
-  tran 20p 260n 0 20p
+  tran 50p 260n 0 50p
   meas tran endu find v(inpu) at=250n
   meas tran endun find v(innu) at=250n
   meas tran endd find v(inpd) at=250n
@@ -155,8 +169,9 @@ end
 alter vtru dc = $stu1
 alter vtrd dc = $std1
 
-* 20 ps steps keep the latch's regeneration (tens of ps) resolved
-tran 20p 1180n 0 20p
+* trtol=1 keeps the latch's regeneration in small steps under a 50 ps ceiling; a 20 ps ceiling gave the same
+* decision times within 0.01 ns at tt and ss_85, at twice the CPU time
+tran 50p 1180n 0 50p
 meas tran vdd_now find v(vddc) at=30n
 let vh = vdd_now / 2
 * a decision that never comes leaves its 1 s start value and fails the limit

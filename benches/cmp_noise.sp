@@ -13,6 +13,7 @@ prism_comparator input-referred noise: an estimate from .noise
 * The bench's source resistors are noiseless: TOP's kT/C and the reference noise are budgeted elsewhere.
 .include $ROOT/spice/prism_comparator.spice
 .include $ROOT/spice/prism_bias.spice
+.include $ROOT/spice/prism_refdrv_net.spice
 .param vddh=5.0
 
 VDDC vddc 0 {vdd}
@@ -25,10 +26,18 @@ RBT ibt vddl 1k noisy=0
 RBM ibm vddl 1k noisy=0
 RBB ibb vddl 1k noisy=0
 
-* INN: VREFM through the reference line; INP: TOP, 13 pF through 1 kOhm, the noise input
+* INN: VREFMC, 2 pF at the end of the comparator's own line from PADM, as in the circuit, with the buffer
+* as a source of 1 Ohm. The control script makes the line's resistors noiseless.
 VINN vrefm 0 0.9
-RINN vrefm inn 50 noisy=0
-CINN inn 0 20p
+VOUTT outt 0 1.3
+VOUTB outb 0 0.5
+RBUFM vrefm outm 1 noisy=0
+XNET outt outm outb padt padm padb vreft vrefb inn 0 prism_refdrv_net
+LPM padm em1 1n
+RPM em1 em2 50m noisy=0
+CPM em2 0 100n
+
+* INP: TOP, 13 pF through 1 kOhm, the noise input
 VINP vinps 0 DC 0.9 AC 1
 RINP vinps inp 1k noisy=0
 CINP inp 0 13p
@@ -44,6 +53,8 @@ XFF vddl out 0 0 vddl vddl qff sky130_fd_sc_hd__dfxtp_1
 
 .options sparse
 .control
+alter @r.xnet.rlm[noisy]=0
+alter @r.xnet.xrsm.rsky130_fd_pr__res_generic_po[noisy]=0
 ac dec 10 1k 10k
 let a0v = abs(v(xdut.aop) - v(xdut.aon))
 let a0 = a0v[0]

@@ -5,6 +5,7 @@ prism_comparator input offset: INP ramps across INN while the comparator decides
 * Mismatch comes from signoff's samples; without them this prints the systematic offset.
 .include $ROOT/spice/prism_comparator.spice
 .include $ROOT/spice/prism_bias.spice
+.include $ROOT/spice/prism_refdrv_net.spice
 
 VDDC vddc 0 {vdd}
 VDDL vddl 0 {vdd}
@@ -16,12 +17,22 @@ RBT ibt vddl 1k
 RBM ibm vddl 1k
 RBB ibb vddl 1k
 
-* INN: VREFM through the reference line; INP: TOP, 13 pF through 1 kOhm
+* INN: VREFMC, 2 pF at the end of the comparator's own line from PADM, as in the circuit. The buffer
+* is a source of 1 Ohm, its closed-loop output resistance. Above the pad's 80 kHz corner PADM is held by
+* the bond wire and 100 nF, not by the buffer.
 VINN vrefm 0 0.9
-RINN vrefm inn 50
-CINN inn 0 20p
-* decisions at t_k = 10 ns + k * 41.667 ns; ramp -10 mV at t_2 to +10 mV at t_102, back to -10 mV at t_202
-VINP vinps 0 PWL(0 0.89 93.333n 0.89 4260n 0.91 8426.7n 0.89)
+VOUTT outt 0 1.3
+VOUTB outb 0 0.5
+RBUFM vrefm outm 1
+XNET outt outm outb padt padm padb vreft vrefb inn 0 prism_refdrv_net
+LPM padm em1 1n
+RPM em1 em2 50m
+CPM em2 0 100n
+
+* INP: TOP, 13 pF through 1 kOhm
+* decisions at t_k = 10 ns + k * 41.667 ns; ramp -5 mV at t_2 to +5 mV at t_52, back to -5 mV at t_102
+* (offset sigma is about 1.05 mV; a sample beyond the ramp finds no switching point and fails the run)
+VINP vinps 0 PWL(0 0.895 93.333n 0.895 2176.667n 0.905 4260n 0.895)
 RINP vinps inp 1k
 CINP inp 0 13p
 
@@ -41,7 +52,7 @@ XFF ckff out 0 0 vddl vddl qff sky130_fd_sc_hd__dfxtp_1
 
 .control
 save v(vddc) v(clk) v(out) v(inp) v(inn)
-tran 0.5n 8440n
+tran 0.5n 4273.333n
 meas tran vdd_now find v(vddc) at=5n
 let vh = vdd_now / 2
 * up ramp: first rise of OUT after the start-up decisions (OUT is low from t_0 on)
@@ -51,7 +62,7 @@ meas tran vpu find v(inp) at=$&tkup
 meas tran vnu find v(inn) at=$&tkup
 let vup = vpu - vnu
 * down ramp: first fall of OUT after the top of the ramp
-meas tran tdn when v(out)=$&vh fall=1 from=4270n
+meas tran tdn when v(out)=$&vh fall=1 from=2186.667n
 let tkdn = 10e-9 + floor((tdn - 10e-9) / 41.6667e-9) * 41.6667e-9 + 0.1e-9
 meas tran vpd find v(inp) at=$&tkdn
 meas tran vnd find v(inn) at=$&tkdn

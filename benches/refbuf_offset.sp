@@ -20,9 +20,9 @@ VINB vinbs 0 0.5
 RINT vints vint 10k
 RINM vinms vinm 10k
 RINB vinbs vinb 10k
-XBT vint outt ibt vdd 0 prism_refbuf_n
-XBM vinm outm ibm vdd 0 prism_refbuf_n
-XBB vinb outb ibb vdd 0 prism_refbuf_p
+XBT vint outt outt ibt vdd 0 prism_refbuf_n
+XBM vinm outm outm ibm vdd 0 prism_refbuf_n
+XBB vinb outb outb ibb vdd 0 prism_refbuf_p
 XNET outt outm outb padt padm padb vreft vrefb vrefmc 0 prism_refdrv_net
 
 * DC LOAD: THE PADS' DECOUPLING LEAKS NOTHING, SO ONLY THE NETWORK ITSELF LOADS THE OUTPUTS

@@ -3,6 +3,7 @@
 import concurrent.futures
 import dataclasses
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -31,6 +32,8 @@ class BlockParameters:
     offset_mv: float         # comparator's systematic offset, INP - INN at the switching point
     noise_uv: float          # comparator's input noise, the estimate of the cmp_noise bench
     temp_c: float
+    rail_r_ohm: list         # each pad's DC resistance to its buffer's target, VREFT, VREFM, VREFB
+    rail_tau_ns: list        # and its recovery time constant
 
 
 def deck(source, header, netlist, replace=()):
@@ -62,10 +65,8 @@ def run(folder, name, text, netlist):
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
-    # Block runs yield the cores to the whole-circuit runs, which are the long path of a sign-off
     with open(log, "w") as out:
-        done = subprocess.run(["nice", "-n", "10", "ngspice", "-b", path.name], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     body = log.read_text(errors="replace")
     bad = [line for line in body.split("\n") if line.lower().startswith(("error", "fatal")) or "aborted" in line
            or "Timestep too small" in line or "failed" in line.lower()]
@@ -146,18 +147,48 @@ def top_reset(folder, header, netlist):
     return one(figures, "top_reset_v", "top_reset"), step, plate
 
 
+def rails(folder, header, netlist):
+    """Each reference pad's DC resistance and recovery time constant, VREFT, VREFM and VREFB in turn."""
+    figures = run(folder, "rails", deck(BENCHES / "model" / "rails.sp", header, netlist), netlist)
+    resistance, tau = figures.get("rail_r_ohm", []), figures.get("rail_tau_ns", [])
+    if len(resistance) != 3 or len(tau) != 3 or not all(math.isfinite(v) and v > 0 for v in resistance + tau):
+        raise circuit.SimulationError(f"rails: expected three positive resistances and time constants, got {resistance}, {tau}")
+    return resistance, tau
+
+
+# The model needs only the systematic offset, a fraction of a millivolt, so its run ramps over +-3 mV in
+# place of the bench's +-5 mV: the same 0.2 mV a decision at the same levels, in 60 decisions instead of 100.
+OFFSET_RAMP = [
+    ("PWL(0 0.895 93.333n 0.895 2176.667n 0.905 4260n 0.895)", "PWL(0 0.897 93.333n 0.897 1343.333n 0.903 2593.333n 0.897)"),
+    ("tran 0.5n 4273.333n", "tran 0.5n 2606.667n"),
+    ("from=2186.667n", "from=1353.333n"),
+]
+
+
 def comparator(folder, header, netlist):
-    offset = one(run(folder, "cmp_offset", deck(BENCHES / "cmp_offset.sp", header, netlist), netlist),
+    offset = one(run(folder, "cmp_offset", deck(BENCHES / "cmp_offset.sp", header, netlist, OFFSET_RAMP), netlist),
                  "offset_mv", "cmp_offset")
     noise = one(run(folder, "cmp_noise", deck(BENCHES / "cmp_noise.sp", header, netlist), netlist),
                 "cmp_noise_uv", "cmp_noise")
     return offset, noise
 
 
+def bench_cores():
+    """Cores that one bench run may keep busy, from PRISM_BENCH_CORES; None where it is not set."""
+    value = os.environ.get("PRISM_BENCH_CORES", "").strip()
+    if not value:
+        return None
+    if not value.isdigit() or int(value) < 1:
+        raise circuit.SimulationError(f"PRISM_BENCH_CORES must be a whole number of cores, not {value!r}")
+    return int(value)
+
+
 def measure(folder, header, netlist, temp_c, log=print, workers=3):
-    """Every block run, each in a folder of its own, up to workers at a time."""
+    """Every block run, each in a folder of its own, up to workers at a time (no more than bench_cores())."""
     folder = pathlib.Path(folder) / "blocks"
-    runs = {"dac": dac, "channel": channel, "references": references, "top_reset": top_reset, "comparator": comparator}
+    workers = min(workers, bench_cores() or workers)
+    runs = {"dac": dac, "channel": channel, "references": references, "top_reset": top_reset, "comparator": comparator,
+            "rails": rails}
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         started = {name: pool.submit(block, folder / name, header, netlist) for name, block in runs.items()}
         found = {name: future.result() for name, future in started.items()}
@@ -176,4 +207,7 @@ def measure(folder, header, netlist, temp_c, log=print, workers=3):
     log(f"block top_reset: TOP {top:.1f} fF with CS cut off, reset charge {top * reset_v:+.2f} fC")
     offset, noise = found["comparator"]
     log(f"block comparator: offset {offset:+.3f} mV, noise {noise:.1f} uV rms (estimate from .noise)")
-    return BlockParameters(caps, top, top * reset_v, pix, charge, hold, cs, vreft, vrefm, vrefb, offset, noise, temp_c)
+    resistance, tau = found["rails"]
+    log("block rails: " + ", ".join(f"{name} {r:.1f} Ohm, {t:.0f} ns" for name, r, t in zip(("VREFT", "VREFM", "VREFB"), resistance, tau)))
+    return BlockParameters(caps, top, top * reset_v, pix, charge, hold, cs, vreft, vrefm, vrefb, offset, noise, temp_c,
+                           resistance, tau)

@@ -21,16 +21,17 @@ class Trims:
 
 
 def dithered_inputs():
-    """Each calibration input at four levels a quarter LSB apart."""
-    return [volt + step * LSB_V for volt in CAL_INPUTS_V for step in DITHER_LSB]
+    """Each calibration input at four levels a quarter LSB apart. The two inputs alternate, so that the codes of
+    both see the same history of the reference pads, which recover over about four frames."""
+    return [volt + step * LSB_V for step in DITHER_LSB for volt in CAL_INPUTS_V]
 
 
 def mean_codes(codes):
     """Mean code at the low and the high calibration input, from the codes of dithered_inputs()."""
-    count = len(DITHER_LSB)
-    if len(codes) != count * len(CAL_INPUTS_V):
-        raise MeasurementError(f"expected {count * len(CAL_INPUTS_V)} calibration codes, got {len(codes)}")
-    return [sum(codes[i * count:(i + 1) * count]) / count for i in range(len(CAL_INPUTS_V))]
+    inputs = len(CAL_INPUTS_V)
+    if len(codes) != len(DITHER_LSB) * inputs:
+        raise MeasurementError(f"expected {len(DITHER_LSB) * inputs} calibration codes, got {len(codes)}")
+    return [sum(codes[i::inputs]) / len(DITHER_LSB) for i in range(inputs)]
 
 
 def cal_errors(codes):

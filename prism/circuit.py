@@ -119,7 +119,7 @@ def deck(header, netlist, levels, vrefm, rcal, vvp, title="convert", extra_save=
         ".control",
         "save " + " ".join(f"v(l_code{k})" for k in range(10)) + " " + " ".join(extra_save),
         "run",
-        f"wrdata codes.txt " + " ".join(f"v(l_code{k})" for k in range(10)),
+        "wrdata codes.txt " + " ".join(f"v(l_code{k})" for k in range(10)),
         ".endc",
         ".end",
     ]

@@ -1,6 +1,8 @@
-"""The convert bench: calibration on the circuit, then the eight test inputs, at one corner."""
+"""The convert bench: the circuit's raw error at nominal trims and its eight test inputs, at one corner."""
 
+import argparse
 import concurrent.futures
+import math
 import os
 import pathlib
 import sys
@@ -9,42 +11,59 @@ import numpy as np
 
 from . import blocks as block_runs
 from . import circuit
-from .calibration import Trims, calibrate
+from .calibration import Trims, cal_errors, calibrate, dithered_inputs, solve
 from .model import Converter
-from .transfer import CAL_INPUTS_V, TEST_INPUTS_V, code_span, errors_lsb, transfer_error_lsb
+from .transfer import TEST_INPUTS_V, MeasurementError, code_span, errors_lsb, transfer_error_lsb
+
+CAL_SPAN_CODES = 900          # 0.2 V to 3.8 V
 
 
-def main():
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vvp = circuit.build_logic(folder)
-    passes = []
+class Passes:
+    """Whole-circuit passes at this corner, each a deck of its own in a folder of its own."""
 
-    # The model's block runs go beside the circuit's passes, one ngspice each
-    pool = concurrent.futures.ThreadPoolExecutor(1)
-    blocks_run = pool.submit(block_runs.measure, folder, header, netlist, float(os.environ["SIGNOFF_TEMP"]), workers=2)
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder, self.header, self.netlist, self.vdd = pathlib.Path(folder), header, netlist, vdd
+        self.count = 0
 
-    def convert(levels, trims):
-        name = f"pass{len(passes) + 1}"
-        text = circuit.deck(header, netlist, list(levels), trims.vrefm, trims.rcal, vvp, title=f"convert {name}")
-        circuit.run(folder, text, name, netlist)
-        codes = circuit.read_codes(folder / "codes.txt", len(levels), vdd)
-        passes.append((name, trims, list(levels), codes))
+    def convert(self, levels, trims, name=None):
+        self.count += 1
+        name = name or f"pass{self.count}"
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        vvp = circuit.build_logic(folder)
+        text = circuit.deck(self.header, self.netlist, list(levels), trims.vrefm, trims.rcal, vvp, title=f"convert {name}")
+        circuit.run(folder, text, name, self.netlist)
+        codes = circuit.read_codes(folder / "codes.txt", len(levels), self.vdd)
         print(f"{name}: vrefm {trims.vrefm} rcal {trims.rcal} codes {codes}", flush=True)
         return codes
 
-    trims, record = calibrate(convert, Trims())
-    low, high = record["raw_errors_lsb"]
-    offset = (low + high) / 2
-    gain_pct = (high - low) / 900 * 100
+
+def model_convert(blocks):
+    """convert(levels, trims) on the model with its noise off, for calibrate()."""
+    def convert(levels, trims):
+        return [int(code) for code in Converter(blocks, trims.vrefm, trims.rcal).convert(np.array(levels))]
+    return convert
+
+
+def raw_figures(errors):
+    """Offset, gain and the larger |error| at the two calibration inputs, from their mean errors in LSB."""
+    if len(errors) != 2 or not all(isinstance(e, (int, float)) and math.isfinite(e) for e in errors):
+        raise MeasurementError(f"expected the mean errors at the two calibration inputs, got {errors!r}")
+    low, high = errors
+    return (low + high) / 2, (high - low) / CAL_SPAN_CODES * 100, max(abs(low), abs(high))
+
+
+def report_raw(codes):
+    offset, gain_pct, worst = raw_figures(cal_errors(codes))
     print(f"raw_offset_lsb = {offset:.3f}")
     print(f"raw_gain_pct = {gain_pct:.3f}")
-    print(f"raw_error_lsb = {max(abs(low), abs(high)):.3f}")
-    print(f"vrefm_trim = {trims.vrefm}")
-    print(f"rcal_trim = {trims.rcal}")
+    print(f"raw_error_lsb = {worst:.3f}")
+    first = solve(Trims(), codes).clamped()
+    print(f"circuit's first solve at nominal trims: vrefm {first.vrefm} rcal {first.rcal}")
+    return first
 
-    codes = convert(TEST_INPUTS_V, trims)
+
+def report_test(codes):
     for volt, code, error in zip(TEST_INPUTS_V, codes, errors_lsb(TEST_INPUTS_V, codes)):
         print(f"input {volt:.3f} V: code {code}, error {error:+.2f} LSB")
         print(f"code = {code}")
@@ -52,15 +71,82 @@ def main():
     print(f"code_span = {code_span(TEST_INPUTS_V, codes):.2f}")
     print(f"transfer_error_lsb = {transfer_error_lsb(TEST_INPUTS_V, codes):.3f}")
 
-    # THE MODEL ON THIS CORNER'S BLOCK RUNS, AT THE SAME TRIMS, NOISE OFF
-    blocks = blocks_run.result()
-    model = Converter(blocks, trims.vrefm, trims.rcal)
-    model_codes = [int(code) for code in model.convert(np.array(TEST_INPUTS_V))]
+
+def report_model(blocks, trims, codes):
+    """The model at the circuit's trims against the transistors' codes of the test pass."""
+    model_codes = [int(code) for code in Converter(blocks, trims.vrefm, trims.rcal).convert(np.array(TEST_INPUTS_V))]
     for volt, code, model_code in zip(TEST_INPUTS_V, codes, model_codes):
         print(f"input {volt:.3f} V: transistors {code}, model {model_code}")
-    nominal = [int(code) for code in Converter(blocks).convert(np.array(CAL_INPUTS_V))]
-    print(f"model raw errors at nominal trims: {', '.join(f'{e:+.2f}' for e in errors_lsb(CAL_INPUTS_V, nominal))} LSB")
+    nominal = model_convert(blocks)(dithered_inputs(), Trims())
+    print(f"model raw errors at nominal trims: {', '.join(f'{e:+.2f}' for e in cal_errors(nominal))} LSB")
     print(f"model_error_lsb = {max(abs(m - c) for m, c in zip(model_codes, codes)):.1f}")
+
+
+def both(first, second, side_by_side):
+    """first() and second(), side by side on two cores or in turn on one."""
+    if not side_by_side:
+        return first(), second()
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        started = pool.submit(first)
+        other = second()
+        return started.result(), other
+
+
+def on_model_trims(passes, measure, side_by_side):
+    """Sign-off: the pass at nominal trims, and the block runs, the model's calibration and the test pass at its trims."""
+    def nominal():
+        return passes.convert(dithered_inputs(), Trims(), "nominal")
+
+    def calibrated():
+        blocks = measure()
+        trims, record = calibrate(model_convert(blocks), Trims())
+        print(f"model calibration: raw errors {', '.join(f'{e:+.2f}' for e in record['raw_errors_lsb'])} LSB, "
+              f"trims vrefm {trims.vrefm} rcal {trims.rcal}", flush=True)
+        return blocks, trims, passes.convert(TEST_INPUTS_V, trims, "test")
+
+    nominal_codes, (blocks, trims, codes) = both(nominal, calibrated, side_by_side)
+    first = report_raw(nominal_codes)
+    print(f"vrefm_trim = {trims.vrefm}")
+    print(f"rcal_trim = {trims.rcal}")
+    same = "the same" if first == trims else "different"
+    print(f"trims: model vrefm {trims.vrefm} rcal {trims.rcal}, "
+          f"circuit's first solve vrefm {first.vrefm} rcal {first.rcal} ({same})")
+    report_test(codes)
+    report_model(blocks, trims, codes)
+
+
+def on_circuit_trims(passes, measure, side_by_side):
+    """The circuit's own calibration, three passes in turn, with the block runs beside them for the model's agreement."""
+    def calibrated():
+        trims, record = calibrate(passes.convert, Trims())
+        return trims, record, passes.convert(TEST_INPUTS_V, trims, "test")
+
+    (trims, record, codes), blocks = both(calibrated, measure, side_by_side)
+    report_raw(record["first_codes"])
+    print(f"vrefm_trim = {trims.vrefm}")
+    print(f"rcal_trim = {trims.rcal}")
+    report_test(codes)
+    report_model(blocks, trims, codes)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Without an option the trims come from the model, calibrated on "
+                                     "this corner's block runs.")
+    parser.add_argument("--circuit", action="store_true", help="calibrate on the circuit rather than on the model")
+    args = parser.parse_args()
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    passes = Passes(folder, header, netlist, float(os.environ["SIGNOFF_VDD"]))
+
+    def measure():
+        return block_runs.measure(folder, header, netlist, float(os.environ["SIGNOFF_TEMP"]), workers=1)
+
+    # Two cores let the passes run beside the block runs; PRISM_BENCH_CORES=1 runs everything in turn
+    side_by_side = (block_runs.bench_cores() or 2) >= 2
+    if args.circuit:
+        on_circuit_trims(passes, measure, side_by_side)
+    else:
+        on_model_trims(passes, measure, side_by_side)
     return 0
 
 

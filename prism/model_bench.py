@@ -1,6 +1,7 @@
 """The model bench: block runs at this corner, then the model over 100 seeds of unit mismatch, each calibrated."""
 
 import argparse
+import dataclasses
 import json
 import math
 import os
@@ -14,12 +15,13 @@ from .calibration import Trims, calibrate
 from .linearity import linearity, met_by
 from .model import Converter
 from .spectrum import analyse
-from .transfer import TEST_INPUTS_V, transfer_error_lsb
+from .transfer import CAL_INPUTS_V, LSB_V, TEST_INPUTS_V, transfer_error_lsb
 
 SEEDS, MEET = 100, 99
 SAMPLES, CYCLES, RATE_HZ = 4096, 199, 2e6
 MIDDLE_V, AMPLITUDE_V = 2.0, 2.0                     # 0 to 4.0 V, codes 12 to 1012
 BUFFER_STEP_V = 5e-3                                 # design review DR-1
+BANK_NOISE_SEED = 200_000
 
 
 def sine():
@@ -41,14 +43,21 @@ def calibrated(blocks, mismatch_seed, noise_seed):
 
 
 def one_seed(blocks, seed):
+    """Calibration, static linearity and the error at the eight inputs of one seed; its sine runs in the bank."""
     mismatch, noise = seed, 100_000 + 100 * seed
     trims, _ = calibrated(blocks, mismatch, noise)
     still = Converter(blocks, trims.vrefm, trims.rcal, mismatch)
     static = linearity(still.transitions())
     noisy = Converter(blocks, trims.vrefm, trims.rcal, mismatch, noise + 50)
-    spectrum = analyse([int(c) for c in noisy.convert(sine())], CYCLES)
     codes = [int(c) for c in noisy.convert(np.array(TEST_INPUTS_V))]
-    return trims, static, spectrum, transfer_error_lsb(TEST_INPUTS_V, codes)
+    return trims, static, transfer_error_lsb(TEST_INPUTS_V, codes)
+
+
+def bank_spectra(blocks, seeds, trims):
+    """The sine on every seed at its own trims, side by side, since each code depends on the frames before it."""
+    bank = Converter.bank([Converter(blocks, t.vrefm, t.rcal, seed) for seed, t in zip(seeds, trims)], BANK_NOISE_SEED)
+    codes = bank.convert(sine())
+    return [analyse([int(c) for c in codes[:, column]], CYCLES) for column in range(len(seeds))]
 
 
 def review_dnl(blocks, trims):
@@ -62,6 +71,18 @@ def review_dnl(blocks, trims):
     for name, vrefm, offsets in cases:
         found = linearity(Converter(blocks, vrefm, trims.rcal, buffer_offsets_v=offsets).transitions())
         print(f"DR-1 {name}: DNL {found.dnl_lsb:.3f} LSB, INL {found.inl_lsb:.3f} LSB, missing codes {found.missing}")
+
+
+def review_droop(blocks, trims):
+    """Design review item 9: the pads' droop under a held input, and what it does to the calibration inputs."""
+    model = Converter(blocks, trims.vrefm, trims.rcal)
+    _, droop = model.held(np.array(CAL_INPUTS_V))
+    still = Converter(dataclasses.replace(blocks, rail_r_ohm=[0.0, 0.0, 0.0]), trims.vrefm, trims.rcal)
+    moved = np.array(model.transitions()) - np.array(still.transitions())
+    for column, volt in enumerate(CAL_INPUTS_V):
+        code = round(volt / LSB_V) + 12
+        print(f"droop at a held {volt:.1f} V: VREFT {droop[0, column] * 1e3:+.3f} mV, VREFM {droop[1, column] * 1e3:+.3f} mV, "
+              f"VREFB {droop[2, column] * 1e3:+.3f} mV below unloaded; edge of code {code} moved {moved[code - 1] / LSB_V:+.3f} LSB")
 
 
 def main():
@@ -91,11 +112,14 @@ def main():
     print(f"nominal: SNDR {spectrum.sndr_db:.2f} dB, SNR {spectrum.snr_db:.2f} dB, HD2 {spectrum.hd2_dbc:.1f} dBc, "
           f"HD3 {spectrum.hd3_dbc:.1f} dBc, noise {spectrum.noise_lsb_rms:.3f} LSB rms")
     review_dnl(blocks, trims)
+    review_droop(blocks, trims)
 
     # SEEDS OF UNIT MISMATCH
+    seeds = list(range(SEEDS))
+    found = [one_seed(blocks, seed) for seed in seeds]
+    spectra = bank_spectra(blocks, seeds, [trims for trims, _, _ in found])
     dnl, inl, sndr, errors = [], [], [], []
-    for seed in range(SEEDS):
-        seed_trims, seed_static, seed_spectrum, error = one_seed(blocks, seed)
+    for seed, (seed_trims, seed_static, error), seed_spectrum in zip(seeds, found, spectra):
         dnl.append(seed_static.seed_dnl_lsb)
         inl.append(seed_static.inl_lsb)
         sndr.append(seed_spectrum.sndr_db)

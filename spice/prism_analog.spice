@@ -8,7 +8,7 @@ XCH PIX LINE SAMP CH VDD VDDH VSS prism_channel
 XLN LINE TOP VOFF VDDH VSS prism_line
 
 * CAPACITOR DAC
-XDAC TOP b8a b8b b7a b7b b6a b6b b5a b5b b4a b4b b3a b3b b2a b2b b1a b1b b0 VSS prism_cdac
+XDAC TOP b8a b8b b7a b7b b6a b6b b5a b5b b4a b4b b3a b3b b2a b2b b1a b1b b0 VSS VSS prism_cdac
 XSW b8a b8b b7a b7b b6a b6b b5a b5b b4a b4b b3a b3b b2a b2b b1a b1b b0 TOP
 + UP0 UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8
 + RST_TOP VREFT PADM VREFB VDD VDDH VSS prism_cdac_sw

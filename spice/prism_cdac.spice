@@ -1,4 +1,4 @@
-.subckt prism_cdac TOP B8A B8B B7A B7B B6A B6B B5A B5B B4A B4B B3A B3B B2A B2B B1A B1B B0 BD
+.subckt prism_cdac TOP B8A B8B B7A B7B B6A B6B B5A B5B B4A B4B B3A B3B B2A B2B B1A B1B B0 BD VSS
 
 * SPLIT BITS 256 .. 2
 * Unit cell cap_mim_m3_1 2.98 x 2.98 um, 19.5 fF; the MIM top plate (c0) is on TOP, away from the substrate

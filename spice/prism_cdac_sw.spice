@@ -1,34 +1,35 @@
 .subckt prism_cdac_sw B8A B8B B7A B7B B6A B6B B5A B5B B4A B4B B3A B3B B2A B2B B1A B1B B0 TOP UP0 UP1 UP2 UP3 UP4 UP5 UP6 UP7 UP8 DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 RST_TOP VREFT VREFM VREFB VDD VDDH VSS
 
 * SPLIT BITS: HALF A AT VREFT UNLESS DN, HALF B AT VREFB UNLESS UP
-* Sized at ss_85 with cap high for tau <= 2.5 ns; widths follow the bit weight down to 1 um.
+* Sized for tau <= 2.5 ns at ss_85 on the extracted DAC, whose plates carry their routing and their coupling to
+* the other plates; that share grows as the bits get smaller, so bits 128 to 32 are wider than their weight.
 * Narrower nfets, with VREFB on their source, barely turn on at ss_m20 (narrow-width threshold plus body effect).
 XDA8 DN8 VSS VSS VDD VDD ga8 sky130_fd_sc_hd__buf_4 $ gate of half A follows DN
 XDB8 UP8 VSS VSS VDD VDD gb8 sky130_fd_sc_hd__inv_4 $ gate of half B is UP inverted
-XPA8 B8A ga8 VREFT VREFT sky130_fd_pr__pfet_01v8_lvt w=10.0 l=0.35 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 128 Cu to VREFT, lvt for 1.3 V of gate drive
-XNA8 B8A ga8 VREFB VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ 128 Cu to VREFB
-XPB8 B8B gb8 VREFT VREFT sky130_fd_pr__pfet_01v8_lvt w=10.0 l=0.35 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 128 Cu to VREFT
-XNB8 B8B gb8 VREFB VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ 128 Cu to VREFB
+XPA8 B8A ga8 VREFT VREFT sky130_fd_pr__pfet_01v8_lvt w=12.0 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 128 Cu to VREFT, lvt for 1.3 V of gate drive
+XNA8 B8A ga8 VREFB VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 128 Cu to VREFB
+XPB8 B8B gb8 VREFT VREFT sky130_fd_pr__pfet_01v8_lvt w=12.0 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 128 Cu to VREFT
+XNB8 B8B gb8 VREFB VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 128 Cu to VREFB
 
 XDA7 DN7 VSS VSS VDD VDD ga7 sky130_fd_sc_hd__buf_4 $ gate of half A follows DN
 XDB7 UP7 VSS VSS VDD VDD gb7 sky130_fd_sc_hd__inv_4 $ gate of half B is UP inverted
-XPA7 B7A ga7 VREFT VREFT sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 64 Cu to VREFT, lvt for 1.3 V of gate drive
-XNA7 B7A ga7 VREFB VSS sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.507 as=0.507 pd=4.08 ps=4.08 $ 64 Cu to VREFB
-XPB7 B7B gb7 VREFT VREFT sky130_fd_pr__pfet_01v8_lvt w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 64 Cu to VREFT
-XNB7 B7B gb7 VREFB VSS sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.507 as=0.507 pd=4.08 ps=4.08 $ 64 Cu to VREFB
+XPA7 B7A ga7 VREFT VREFT sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 64 Cu to VREFT, lvt for 1.3 V of gate drive
+XNA7 B7A ga7 VREFB VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 64 Cu to VREFB
+XPB7 B7B gb7 VREFT VREFT sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 64 Cu to VREFT
+XNB7 B7B gb7 VREFB VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 64 Cu to VREFB
 
 XDA6 DN6 VSS VSS VDD VDD ga6 sky130_fd_sc_hd__buf_2 $ gate of half A follows DN
 XDB6 UP6 VSS VSS VDD VDD gb6 sky130_fd_sc_hd__inv_2 $ gate of half B is UP inverted
-XPA6 B6A ga6 VREFT VREFT sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 32 Cu to VREFT, lvt for 1.3 V of gate drive
-XNA6 B6A ga6 VREFB VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 Cu to VREFB
-XPB6 B6B gb6 VREFT VREFT sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 32 Cu to VREFT
-XNB6 B6B gb6 VREFB VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 Cu to VREFB
+XPA6 B6A ga6 VREFT VREFT sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 Cu to VREFT, lvt for 1.3 V of gate drive
+XNA6 B6A ga6 VREFB VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 32 Cu to VREFB
+XPB6 B6B gb6 VREFT VREFT sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 Cu to VREFT
+XNB6 B6B gb6 VREFB VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 32 Cu to VREFB
 
 XDA5 DN5 VSS VSS VDD VDD ga5 sky130_fd_sc_hd__buf_2 $ gate of half A follows DN
 XDB5 UP5 VSS VSS VDD VDD gb5 sky130_fd_sc_hd__inv_2 $ gate of half B is UP inverted
-XPA5 B5A ga5 VREFT VREFT sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 16 Cu to VREFT, lvt for 1.3 V of gate drive
+XPA5 B5A ga5 VREFT VREFT sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 16 Cu to VREFT, lvt for 1.3 V of gate drive
 XNA5 B5A ga5 VREFB VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 Cu to VREFB
-XPB5 B5B gb5 VREFT VREFT sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 16 Cu to VREFT
+XPB5 B5B gb5 VREFT VREFT sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 16 Cu to VREFT
 XNB5 B5B gb5 VREFB VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 Cu to VREFB
 
 XDA4 DN4 VSS VSS VDD VDD ga4 sky130_fd_sc_hd__buf_1 $ gate of half A follows DN

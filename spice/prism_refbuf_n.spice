@@ -1,4 +1,4 @@
-.subckt prism_refbuf_n INP OUT IBIAS VDD VSS
+.subckt prism_refbuf_n INP INN OUT IBIAS VDD VSS
 
 * OUT SEES RS (20 OHM) INTO THE PAD'S 100 NF, A SHORT ABOVE 80 KHZ: THE OUTPUT STAGE HAS LITTLE VOLTAGE
 * GAIN THERE, AND THE CLOSED-LOOP DC OUTPUT RESISTANCE IS 1/(A1*GM6). A FOLDED-CASCODE FIRST STAGE GIVES
@@ -14,9 +14,10 @@ XMNCN vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 p
 XMNCB vcp nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XMND: 5 uA out of the vcp diode
 XMPCB vcp vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 1/2 at 5 uA: vcp about VDD - 1.0 V, leaves 0.3 V on the fold sources
 
-* INPUT PAIR: OUT ON THE SIDE THAT FEEDS THE MIRROR'S DIODE, INP ON THE OUTPUT SIDE (NON-INVERTING)
+* INPUT PAIR: INN ON THE SIDE THAT FEEDS THE MIRROR'S DIODE, INP ON THE OUTPUT SIDE (NON-INVERTING)
+* INN IS JOINED TO OUT IN PRISM_REFDRV, NOT HERE, SO THAT A BENCH CAN BREAK THE LOOP BETWEEN THEM
 XMT tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with XMND: 10 uA tail
-XM1 f1 OUT tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ lvt, weak inversion: tail about 0.45 V at VREFM = 0.9 V; 64 um2 for offset
+XM1 f1 INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ lvt, weak inversion: tail about 0.45 V at VREFM = 0.9 V; 64 um2 for offset
 XM2 f2 INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ matched to XM1
 
 * FOLDING: PFET SOURCES OF 10 UA, PFET CASCODES CARRY THE 5 UA LEFT OVER

@@ -1,4 +1,4 @@
-.subckt prism_refbuf_p INP OUT IBIAS VDD VSS
+.subckt prism_refbuf_p INP INN OUT IBIAS VDD VSS
 
 * OUT SEES RS (20 OHM) INTO THE PAD'S 100 NF, A SHORT ABOVE 80 KHZ: THE OUTPUT STAGE HAS LITTLE VOLTAGE
 * GAIN THERE, AND THE CLOSED-LOOP DC OUTPUT RESISTANCE IS 1/(A1*GM6). A FOLDED-CASCODE FIRST STAGE GIVES
@@ -14,9 +14,10 @@ XMNCB vcp nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.5
 XMPCB ycb ycb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ copy of XMP3 at its current: ycb = VDD - Vsg(XMP3) at every corner
 XRCB ycb vcp VSS sky130_fd_pr__res_high_po w=0.69 l=107.4 $ 50 kOhm at 5 uA: vcp 0.25 V under ycb, so XMP3 keeps about 0.25 V of Vsd and XMP3C its Vsg less 0.25 V
 
-* INPUT PAIR: OUT ON THE SIDE THAT FEEDS THE MIRROR'S DIODE, INP ON THE OUTPUT SIDE (NON-INVERTING)
+* INPUT PAIR: INN ON THE SIDE THAT FEEDS THE MIRROR'S DIODE, INP ON THE OUTPUT SIDE (NON-INVERTING)
+* INN IS JOINED TO OUT IN PRISM_REFDRV, NOT HERE, SO THAT A BENCH CAN BREAK THE LOOP BETWEEN THEM
 XMT tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2 $ 1:1 with XMPD: 10 uA tail; Vsd about 0.6 V at INP = 0.5 V and VDD = 1.62 V
-XM1 f1 OUT tail tail sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ lvt, body on its source (own well), weak inversion; 64 um2 for offset
+XM1 f1 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ lvt, body on its source (own well), weak inversion; 64 um2 for offset
 XM2 f2 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ matched to XM1
 
 * FOLDING: NFET SINKS OF 10 UA, NFET CASCODES CARRY THE 5 UA LEFT OVER

@@ -23,10 +23,10 @@ XMUXB
 + tapb31 tapb30 tapb29 tapb28 tapb27 tapb26 tapb25 tapb24 tapb23 tapb22 tapb21 tapb20 tapb19 tapb18 tapb17 tapb16 tapb15 tapb14 tapb13 tapb12 tapb11 tapb10 tapb9 tapb8 tapb7 tapb6 tapb5 tapb4 tapb3 tapb2 tapb1 tapb0
 + TRIM_RCAL0 TRIM_RCAL1 TRIM_RCAL2 TRIM_RCAL3 TRIM_RCAL4 inpb VDD VSS prism_mux32
 
-* BUFFERS: NFET INPUT FOR 1.3 V AND 0.9 V, PFET INPUT FOR 0.5 V
-XBUFT inpt outt IBIAS_BUFT VDD VSS prism_refbuf_n
-XBUFM inpm outm IBIAS_BUFM VDD VSS prism_refbuf_n
-XBUFB inpb outb IBIAS_BUFB VDD VSS prism_refbuf_p
+* BUFFERS: NFET INPUT FOR 1.3 V AND 0.9 V, PFET INPUT FOR 0.5 V, EACH A FOLLOWER (INN ON OUT)
+XBUFT inpt outt outt IBIAS_BUFT VDD VSS prism_refbuf_n
+XBUFM inpm outm outm IBIAS_BUFM VDD VSS prism_refbuf_n
+XBUFB inpb outb outb IBIAS_BUFB VDD VSS prism_refbuf_p
 
 * SERIES RESISTORS, DAMPED RAILS AND THE COMPARATOR'S LINE
 XNET outt outm outb PADT PADM PADB VREFT VREFB VREFMC VSS prism_refdrv_net

@@ -57,3 +57,11 @@ def test_interpolate_between_and_outside_the_codes():
     assert blocks.interpolate(20, (0, 16, 31), (1.0, 3.0, 0.0)) == pytest.approx(3.0 - 3.0 * 4 / 15)
     with pytest.raises(ValueError):
         blocks.interpolate(32, (0, 16, 31), (1.0, 3.0, 0.0))
+
+
+def test_offset_ramp_of_the_model_run_fits_the_offset_bench(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.8\n")
+    text = blocks.deck(blocks.BENCHES / "cmp_offset.sp", header, "/cells.spice", blocks.OFFSET_RAMP)
+    assert "PWL(0 0.897 93.333n 0.897 1343.333n 0.903 2593.333n 0.897)" in text
+    assert "tran 0.5n 2606.667n" in text and "from=1353.333n" in text

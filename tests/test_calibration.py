@@ -65,8 +65,15 @@ def test_trims_stay_in_reach():
     assert 0 <= trims.vrefm <= 31 and 0 <= trims.rcal <= 31
 
 
+def test_the_two_inputs_alternate_and_their_means_are_read_apart():
+    inputs = dithered_inputs()
+    assert inputs[0::2] == pytest.approx([0.2 + step * LSB_V for step in (-0.375, -0.125, 0.125, 0.375)])
+    assert inputs[1::2] == pytest.approx([3.8 + step * LSB_V for step in (-0.375, -0.125, 0.125, 0.375)])
+    assert mean_codes([61, 962, 62, 962, 62, 963, 62, 963]) == [61.75, 962.5]
+
+
 def test_garbled_calibration_codes_fail():
     with pytest.raises(MeasurementError):
         mean_codes([62, 62, 62])
     with pytest.raises(MeasurementError):
-        solve(Trims(), [962] * 4 + [62] * 4)
+        solve(Trims(), [962, 62] * 4)

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 
 import numpy as np
 import pytest
@@ -6,10 +7,11 @@ import pytest
 from prism.blocks import BlockParameters
 from prism.cdac_weights import NETS, UNITS
 from prism.linearity import linearity
-from prism.model import Converter
+from prism.model import T_CLK, Converter
 from prism.transfer import MeasurementError
 
 UNIT_FF = 20.0
+LSB = 4.0e-3
 CS_FF = 100 * UNIT_FF
 
 
@@ -21,7 +23,8 @@ def ideal(**changes):
         caps_ff=caps, top_ff=sum(caps.values()) + 600.0, reset_charge_fc=0.0,
         pix_v=pix, share_charge_fc=[CS_FF * (v - 0.9) for v in pix], hold_v=0.9, cs_ff=CS_FF,
         vreft_v=[1.284 + 1e-3 * k for k in range(32)], vrefm_v=[0.836 + 4e-3 * k for k in range(32)],
-        vrefb_v=[0.516 - 1e-3 * k for k in range(32)], offset_mv=0.0, noise_uv=0.0, temp_c=27.0)
+        vrefb_v=[0.516 - 1e-3 * k for k in range(32)], offset_mv=0.0, noise_uv=0.0, temp_c=27.0,
+        rail_r_ohm=[0.0, 0.0, 0.0], rail_tau_ns=[1800.0, 1800.0, 1800.0])
     return dataclasses.replace(blocks, **changes)
 
 
@@ -93,6 +96,137 @@ def test_noise_seed_repeats_and_noise_off_is_exact():
     first = Converter(blocks, noise_seed=7).convert(inputs)
     assert (first == Converter(blocks, noise_seed=7).convert(inputs)).all()
     assert (Converter(blocks).convert(inputs) == Converter(ideal()).convert(inputs)).all()
+
+
+# REFERENCE DROOP
+
+DROOPING = {"rail_r_ohm": [21.0, 20.0, 22.0], "rail_tau_ns": [1800.0, 1700.0, 1900.0], "reset_charge_fc": 5.0,
+            "offset_mv": 0.2}
+
+
+def plate_by_plate(blocks, vpix):
+    """One frame from rest with every plate's charge C_i (V_i - V_top) kept apart, a scalar reference for the
+    model's rail bookkeeping. Returns the code and the droop of VREFT, VREFM and VREFB at the reset after it."""
+    caps, b = blocks.caps_ff, blocks
+    tau = [x * 1e-9 / T_CLK for x in b.rail_tau_ns]
+    pad = [x * 1e-9 / r * 1e15 for x, r in zip(b.rail_tau_ns, b.rail_r_ohm)]
+    unloaded = [b.vreft_v[16], b.vrefm_v[16], b.vrefb_v[16]]
+    droop, now = [0.0, 0.0, 0.0], -0.5
+    preset = {net: 0 if net[-1] == "a" or net in ("b8b", "b4b", "b1b", "b0") else 2 for net in NETS}
+    preset["bd"] = 3
+    rail = dict(preset)
+
+    def level(index):
+        return 0.0 if index == 3 else unloaded[index] - droop[index]
+
+    def advance(time):
+        nonlocal now
+        droop[:] = [d * math.exp(-(time - now) / t) for d, t in zip(droop, tau)]
+        now = time
+
+    plate = {net: level(rail[net]) for net in NETS}
+    top = level(1)
+
+    def settle(c_float, held=False):
+        nonlocal top
+        new = {net: level(rail[net]) for net in NETS}
+        step = {net: new[net] - plate[net] for net in NETS}
+        top_step = level(1) - top if held else sum(caps[n] * step[n] for n in NETS) / c_float
+        charge = [0.0, 0.0, 0.0]
+        for net in NETS:
+            if rail[net] < 3:
+                charge[rail[net]] += caps[net] * (step[net] - top_step)
+        if held:
+            charge[1] += c_float * top_step - sum(caps[n] * step[n] for n in NETS)
+        droop[:] = [d + q / c for d, q, c in zip(droop, charge, pad)]
+        plate.update(new)
+        top += top_step
+
+    def inject(charge, c_float):
+        nonlocal top
+        for index in range(3):
+            droop[index] -= sum(caps[n] for n in NETS if rail[n] == index) * charge / c_float / pad[index]
+        top += charge / c_float
+
+    def decide(time):
+        advance(time)
+        return top - level(1) > b.offset_mv * 1e-3
+
+    advance(0.5)
+    settle(b.top_ff, held=True)
+    inject(b.reset_charge_fc, b.top_ff)
+    advance(1.0)
+    rail.update({"b8b": 2, "b4b": 2, "b1b": 2, "b0": 1})
+    settle(b.top_ff)
+    share = float(Converter(blocks).share(np.array([vpix]))[0])
+    inject(share + b.cs_ff * (b.hold_v - top), b.top_ff + b.cs_ff)
+    code = 0
+    for step, k in enumerate(range(8, 0, -1)):
+        high = decide(2.0 + step)
+        advance(2.5 + step)
+        rail[f"b{k}a" if high else f"b{k}b"] = 2 if high else 0
+        settle(b.top_ff + b.cs_ff)
+        code = 2 * code + high
+    high = decide(10.0)
+    advance(10.5)
+    rail["b0"] = 2 if high else 0
+    settle(b.top_ff + b.cs_ff)
+    code = 4 * code + 2 * high + decide(11.0)
+    advance(11.5)
+    rail.update(preset)
+    settle(b.top_ff, held=True)
+    return code, droop
+
+
+@pytest.mark.parametrize("vpix", [0.2, 1.234, 2.0, 3.8])
+def test_the_rail_bookkeeping_agrees_with_a_plate_by_plate_reference(vpix):
+    blocks = ideal(**DROOPING)
+    model = Converter(blocks)
+    state = model.rest(1)
+    code = model.frame(state, np.array([vpix]))
+    expected_code, expected_droop = plate_by_plate(blocks, vpix)
+    assert int(code[0]) == expected_code
+    assert state.droop_v[:, 0] == pytest.approx(expected_droop, rel=1e-9, abs=1e-15)
+
+
+def test_every_pad_recovers_with_its_time_constant():
+    # a held input draws the same charge every frame, so the droop at each reset is p (1 - a^n) / (1 - a)
+    model = Converter(ideal(**DROOPING))
+    state = model.rest(1)
+    model.frame(state, np.array([2.6]))
+    first = state.droop_v[:, 0].copy()
+    decay = np.exp(-12 * T_CLK / (np.array(DROOPING["rail_tau_ns"]) * 1e-9))
+    for frames in range(2, 9):
+        model.frame(state, np.array([2.6]))
+        assert state.droop_v[:, 0] == pytest.approx(first * (1 - decay ** frames) / (1 - decay), rel=1e-3)
+    assert first[0] > 0 and first[2] < 0    # VREFT gives charge and VREFB takes it back
+
+
+def test_a_held_input_gives_the_code_and_droop_of_a_long_run():
+    model = Converter(ideal(**DROOPING))
+    inputs = np.array([0.2, 1.9, 3.8])
+    code, droop = model.held(inputs)
+    state = model.rest(3)
+    for _ in range(60):
+        last = model.frame(state, inputs)
+    assert (code == last).all()
+    assert droop == pytest.approx(state.droop_v, rel=2e-3)  # three passes leave well under a microvolt
+
+
+def test_the_droop_lowers_the_span_as_the_pads_sag():
+    plain, drooping = edges(ideal()), edges(ideal(rail_r_ohm=[21.0, 0.0, 21.0]))
+    assert drooping[961] < plain[961] and drooping[61] > plain[61]
+    assert (plain[961] - drooping[961]) / LSB == pytest.approx(0.45, abs=0.15)
+
+
+def test_a_bank_converts_as_its_converters_do_one_by_one():
+    blocks = ideal(**DROOPING)
+    members = [Converter(blocks, 15, 17, mismatch_seed=1), Converter(blocks, 16, 16, mismatch_seed=2)]
+    inputs = np.linspace(0.1, 3.9, 12)
+    together = Converter.bank(members).convert(inputs)
+    assert together.shape == (12, 2)
+    for column, member in enumerate(members):
+        assert (together[:, column] == member.convert(inputs)).all()
 
 
 def test_transitions_refuse_noise_and_inputs_beyond_the_table():

@@ -1,4 +1,4 @@
-model block run: the channel's charge into TOP over the share, at 17 levels of Vpix
+model block run: the channel's charge into TOP over the share, at 9 levels of Vpix
 .param vddh=5.0
 .include $ROOT/spice/prism_tg5.spice
 .include $ROOT/spice/prism_ls5.spice
@@ -34,7 +34,7 @@ VOFF voff 0 2.0
 
 * TOP: ON 1 NF, SO THAT IT MOVES A FEW MV AND ITS CHARGE IS C TIMES THAT MOVE
 * Integrating a source's current needed 20 ps steps to get within 0.1 fC; the capacitor's charge is exact
-* at 100 ps, in a sixth of the time.
+* whatever the step, and a 1 ns ceiling gives the charges of a 0.1 ns one within 0.1 fC in a third of the time.
 CBIG top 0 1n
 CDAC top 0 12p $ DAC top plate (512 Cu) with S_RST's junction and the comparator's input
 .ic v(top)=0.9
@@ -51,11 +51,13 @@ set lines = "$&qcl"
 setplot const
 destroy all
 let cline = -$lines / 0.2
+* 0.5 V apart: the model's straight lines between them stay within 0.03 LSB of a table at 0.25 V
+* (tt, ss_m20, sf_m20)
 let k = 0
-while k < 17
-  let vp = 0.25 * k
+while k < 9
+  let vp = 0.5 * k
   alter vpix dc = $&vp
-  tran 10p 124.2n 0 100p
+  tran 10p 124.2n 0 1n
   meas tran v0 find v(top) at=75n
   meas tran v1 find v(top) at=124.17n
   let q = (v1 - v0) * (1n + 12p + cline) * 1e15

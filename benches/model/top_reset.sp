@@ -22,8 +22,12 @@ XA pix voff clk lo lo rst lo pre pre lo lo pre lo lo lo up8 lo lo lo lo lo lo lo
 + lo lo lo lo hi lo lo lo lo hi padt padm padb vdd vddh 0 prism_analog
 RPIX pix 0 1k
 
-.options klu trtol=1
-.tran 0.1n 250n
+* TOP floats once its reset opens, so its level is the charge that the switch leaves, about 60 fC. At the
+* default chgtol (10 fC) that level scattered by 50 uV between time steps; at 0.1 fC it agrees with a 0.05 ns
+* step within 10 uV, at a 0.5 ns ceiling. Source stepping (gminsteps=0) finds the operating point in half the
+* time of gmin stepping.
+.options klu trtol=1 chgtol=1e-16 gminsteps=0
+.tran 0.5n 250n
 .control
 save v(xa.top) v(padm) v(xa.b8b) v(xa.vreft) v(xa.vrefb)
 run

@@ -84,7 +84,43 @@ Each entry is a failure met while building the converter: what was seen, why, an
 
 - Symptom: with the drawn DAC in the converter, the convert bench at tt gave codes 64 and 938.5 at the calibration inputs at nominal trims (62 and 962 ideal), a raw gain error of -2.83 % and a raw error of 23.5 LSB against 3.0 LSB on the DAC's schematic. After calibration (rcal 5, vrefm 13) the code span was 998.9 codes and the transfer error 1.0 LSB.
 - Cause: the extracted unit is 20.19 fF at tt against the kit model's 19.59 fF. Magic adds about 0.6 fF a unit of met4-to-met3 coupling between TOP's strap and the bottom plate, most of it inside the capm outline. Magic's sky130A rules keep capm on a plane of its own, outside the metal stack, so it never shields met4 from met3. In silicon capm lies between the two and carries TOP's potential, so there is no such coupling there. Cs is still a schematic of the same unit, so only one side of the Cs to Cdac ratio carries the over-count.
-- Fix: none in the circuit, because the layout is right and sizing Cs to an extraction artefact would put the silicon 3 % off. The function rows stay open with a reason that starts with 'tool:', and a stand-in (make standin, part of make test) runs the convert bench on the DAC's schematic at tt and holds its raw error to 16 LSB. The trims still reach the extracted DAC's gain with 5 rcal steps to spare at tt. Drawing Cs from the same unit cell will put the same over-count on both sides of the ratio.
+- Fix: at first none in the circuit, because the layout is right and sizing Cs to an extraction artefact would put the silicon 3 % off, and a stand-in on the DAC's schematic held the function rows. Cs is now drawn from the DAC's own unit cell and strap (prism_cs), so that both sides of the ratio carry the same over-count. The next entry covers what that showed.
+
+## The drawn Cs held one unit more than its count
+
+- Symptom: with Cs drawn as 99 units in a ring of dummies, the model bench at tt gave raw errors of -4.50 and +4.75 LSB at nominal trims, a gain of +1.0 %, and calibrated to rcal 20. The channel bench counted the CS node as 104.0 of the kit's units, which is 100.95 of the DAC's extracted units against the 100 that the full scale needs.
+- Cause: the extracted Cs is 2018.6 fF at tt, 99.97 of the DAC's extracted 20.192 fF units. Of its 78.8 fF of wiring, 59 fF is the strap's over-count of 0.598 fF a unit, the same as on every DAC unit, so it cancels in the ratio. The other 20 fF is the met4 strap's fringe to the dummies and the ring at the array's edge. In the DAC the same fringe is TOP's stray to VSS, which weighs no bit, but in Cs it adds to the sampling capacitance. That fringe is real metal coupling, so silicon has it too.
+- Fix: Cs is 98 units (14 by 7 in its ring). prism_cs's own sign-off configuration measures the drawn Cs in units of the drawn DAC's mean unit (the cs_units bench) and holds it to 98.5 to 99.5, so that the CS node with its junctions and diode stays within 0.5 % of 100 units. It gives 98.72 (ss_m20) to 99.01 (ff_85).
+
+## The dummy rings reached VSS only through the substrate
+
+- Symptom: prism_cdac's extracted netlist put its ring and its 100 dummies on a node of their own, untied_substrate, with 56 fF to TOP and 96 fF and 92 fF to the two halves of bit 256.
+- Cause: the ring met VSS only through p+ taps, and the cell had no VSS port, so Magic found no metal path from the ring to any port.
+- Fix: prism_cdac and prism_cs have a VSS port, and each ring and its taps are tied to it by metal. The extracted weights did not move in any printed digit (dnl_lsb 0.05372 at tt before and after), because the extracted netlist that the benches simulate already tied untied_substrate to ground through 1 mOhm (an Rsubstrate line at its end). The netlist no longer depends on that line, and silicon gets the tie that the layout now draws.
+
+## The DAC switches missed their time constant on the extracted array
+
+- Symptom: the switch bench, stepping one half at a time on the extracted DAC with TOP held, gave bit 256 a time constant of 2.64 ns at ss_85 against the 2.5 ns budget, and bits 128, 64 and 32 3.0 to 3.5 ns. The earlier 1.9 ns had taken 2.63 pF for bit 256's half. TOP itself still settled to within 0.113 mV of its final level at the next rising edge after bit 64's step to VREFB, against 0.15 mV, but the routed logic will take up to 3.2 ns of that half cycle.
+- Cause: each half carries its routing and its coupling to the other plates, whose switches hold them, beyond its capacitance to TOP (3.56 pF in all for bit 256's half at cap high). That share grows as the bits get smaller, so switches scaled with the bit weight got slower.
+- Fix: the switches of bit 256 are 1.2 times wider, those of bits 128 and 64 1.5 and 1.6 times, and bit 32's pfets 1.67 times. The switch bench now measures every bit from 256 to 16, and gives at most 2.17 ns at ss_85 and 1.88 ns at ss_m20.
+
+## The reference buffers lost phase margin behind the ladder
+
+- Symptom: the phase-margin bench had driven each buffer from an ideal source. With the ladder and its prism_mux32 in front, the margin fell from 79.1 to 84.3 deg to 64.6 to 79.5 deg, lowest for the VREFM buffer at ss_85 and trim code 31.
+- Cause: the ladder tap and the mux leave 0.27 MOhm to over 4 MOhm on the buffer's input (3.8 to 55 MOhm for VREFM at ss_m20, where the mux gates barely conduct at 0.96 V). The input pair's gate capacitance to a tail that follows OUT then makes a pole-zero pair near the 0.3 to 0.6 MHz crossover.
+- Fix: none needed in the buffers, which keep 9.6 deg over the 55 deg row. Each buffer now has an inverting-input port, prism_refdrv makes the follower connection, and the bench breaks the loop between OUT and INN with Middlebrook's double injection, one buffer at a time, fed from the ladder through its mux at trim codes 0, 16 and 31. With ideal sources in place of the muxes it gives the old bench's margins within 0.02 deg.
+
+## The comparator benches held INN too firmly
+
+- Symptom: cmp_decision, cmp_offset and cmp_noise held INN on 20 pF, while the circuit's VREFMC has 2 pF at the end of a 30 Ohm, 0.1 pF line from PADM. The latch's kick moved INN by 0.20 mV there and moves VREFMC by about 1.0 mV (tt) to 1.7 mV (ff_85).
+- Cause: the benches were written before the comparator's own VREFM line was added.
+- Fix: the three benches drive the circuit's network (prism_refdrv_net, with PADM on 1 nH, 50 mOhm and 100 nF). The kick has settled to 1 uV within 5 ns, and the figures hardly moved: decision 0.48 to 1.76 ns, offset sigma 1.05 mV at tt, noise 113 to 163 uV.
+
+## The DAC weight measurement moved the wrong half
+
+- Symptom: `prism/cdac_weights.py` moved half B on a high decision, and its test said so, while prism_sar, prism_cdac_sw and the model move half A.
+- Cause: the measurement's step table paired UP with a high decision, while in the circuit a high decision (TOP above VREFM) sets DN.
+- Fix: a high decision now takes 2 C_kA and a low one gives 2 C_kB, and the tests check that a heavy half A widens code 512 and a heavy half B code 511. The drawn halves differ by at most 0.02 units, so the drawn DAC's DNL stays at 0.046 to 0.064 LSB.
 
 ## The pixel drove 5 mA into VDDH at power-up
 
