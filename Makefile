@@ -35,14 +35,15 @@ test: deps build unit signoff
 unit: deps
 	$(PYTHON) -m pytest -q
 
-# SIGN-OFF: JOBS SIMULATIONS AT A TIME
-# Every bench run keeps one core busy (PRISM_BENCH_CORES=1, the flow on NUM_CORES=1), so that signoff's -j counts
-# cores. The two drawn capacitors take under a minute and go first; prism.toml then takes every core.
+# SIGN-OFF: JOBS BENCH RUNS AT A TIME
+# A bench run keeps at most two cores busy (PRISM_BENCH_CORES=2, the flow on NUM_CORES=1). With two, the convert
+# bench's pass at nominal trims runs beside its block runs and its test pass, which halves the sign-off's long path.
+# The two drawn capacitors take under a minute and go first; prism.toml then takes every core.
 JOBS ?= $(shell nproc)
 OTHER_CONFIGS := $(filter-out signoff/prism.toml,$(CONFIGS))
 
 signoff: build
-	@export PRISM_BENCH_CORES=1 NUM_CORES=1; status=0; \
+	@export PRISM_BENCH_CORES=2 NUM_CORES=1; status=0; \
 	for config in $(OTHER_CONFIGS) signoff/prism.toml; do \
 	    signoff run $$config -j $(JOBS) > build/signoff_$$(basename $$config .toml).log 2>&1 || status=1; \
 	done; \

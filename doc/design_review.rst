@@ -20,31 +20,31 @@ made them, and a finding whose test is not built yet says so.
      - high
      - bits 256 .. 2 split in halves, M = half at VREFT and half at VREFB; only bit 1 switches to VREFM
      - ``midscale`` bench (make review): code widths 510 .. 513 at vrefm 12 and 20 on transistors; the model's DNL at vrefm 0, 16, 31 and with +-5 mV on each buffer
-     - code widths 510 .. 513 are 0.9 to 1.2 LSB at vrefm 12 and at vrefm 20, at tt, in steps of 0.1 LSB, on the extracted DAC (0.9 to 1.1 LSB on the schematic before): no wide or missing code at mid-scale. The model with no mismatch, on the extracted DAC: DNL 0.21 to 0.22 LSB at vrefm 0, 0.05 LSB at vrefm 16 and 0.17 to 0.18 LSB at vrefm 31 (bit 1 swings from VREFM, so its steps grow as VREFM leaves the middle); with 5 mV on any one buffer at most 0.10 LSB; no missing code in any case (``model`` bench at tt and ss_m20)
+     - code widths 510 .. 513 are 0.9 to 1.2 LSB at vrefm 12 and at vrefm 20, at tt, in steps of 0.1 LSB, on the extracted DAC (0.9 to 1.1 LSB on the schematic before): no wide or missing code at mid-scale. The model with no mismatch, on the extracted DAC and Cs and with the references' droop: DNL 0.25 to 0.28 LSB at vrefm 0, 0.09 LSB at vrefm 16 and 0.16 to 0.17 LSB at vrefm 31 (bit 1 swings from VREFM, so its steps grow as VREFM leaves the middle); with 5 mV on any one buffer at most 0.14 LSB; no missing code in any case (``model`` bench at tt and ss_m20)
    * - DR-2
      - sampling, share and first decision in half a cycle: a wrong first decision near 2.0 V
      - high
      - acquisition from edge 11.5, reset off at 0.5, preset release and SAMP off at 1, CH after a delay in prism_channel
      - ``first_settle`` bench at tt, ss_m20, ss_85, ff_85, starting from a previous code of 0 and of 1023; ``channel`` bench t_nov at all five corners; ``midscale`` code widths
-     - first-decision settling at most 0.004 mV against 0.15 mV on the extracted DAC; t_nov 3.92 ns (ff_85) to 7.53 ns (sf_m20) against 3 ns, and at least 4.12 ns at the crossed corners
+     - first-decision settling at most 0.004 mV against 0.15 mV on the extracted DAC (0.003 mV at ss_85 on the extracted DAC and Cs with the wider switches); t_nov 3.92 ns (ff_85) to 7.53 ns (sf_m20) against 3 ns, and at least 4.12 ns at the crossed corners
    * - DR-3
      - bond wire and on-chip capacitance ring (Q about 50); 1.5 mV at TOP at the next edge
      - high
      - C_on of 226 pF per DAC rail joined to its pad through R_d = 4.3 Ohm; the comparator's VREFM on a line of its own
      - ``rail_z`` bench at tt, ss_m20, ff_85 (1 MHz to 3 GHz); ``msb_step`` bench at tt, ss_m20, ff_85; ``refbuf_pm`` with R_d and C_on
-     - rail impedance peaks at 4.35 to 5.12 Ohm at the band's 1 MHz edge, no resonance (4.06 to 5.56 Ohm at the crossed corners); TOP within 0.0009 mV (tt), 0.0105 mV (ss_m20), 0.022 mV (ss_85) and 0.0030 mV (ff_85) of its final level at the next edge on the extracted DAC, against 0.15 mV, after the comparator's tail bias was mended (0.141 mV at ss_m20 before, design notes); phase margin 79.1 to 84.3 deg
+     - rail impedance peaks at 4.35 to 5.12 Ohm at the band's 1 MHz edge, no resonance (4.06 to 5.56 Ohm at the crossed corners); TOP within 0.0009 mV (tt), 0.0105 mV (ss_m20), 0.022 mV (ss_85) and 0.0030 mV (ff_85) of its final level at the next edge on the extracted DAC, against 0.15 mV (0.006 mV at ss_85 on the extracted DAC and Cs with the wider switches), after the comparator's tail bias was mended (0.141 mV at ss_m20 before, design notes); phase margin 64.6 to 79.5 deg with each buffer fed from the ladder through its mux at trim codes 0, 16 and 31 (79.1 to 84.3 deg from an ideal source before)
    * - DR-4
      - 1.8 V switches at 0.9 V had no gate drive at ss_m20
      - high
      - no VCM switches on bits 256 .. 2; TOP reset is a 5 V nfet on VDDH; VREFT switches are lvt pfets; no DAC switch narrower than 1 um
-     - ``switch_ron`` bench at tt, ss_m20, ss_85; ``channel`` bench for S_SAMP and S_CH at all five corners; ``first_settle`` bench for TOP against VREFM when the reset opens
-     - bit 256 at most 721 Ohm (ss_85, tau 1.9 ns with cap high), bit 16 at most 8.1 kOhm (tau 1.3 ns), reset 138 Ohm against 400; TOP within 0.132 mV of VREFM when the reset opens (ss_85) against 0.15 mV on the extracted DAC with the mended comparator, where the DAC's schematic gives 0.062 mV in the same bench; the difference is the drawn DAC's, and its cause was not pinned down; S_SAMP at most 1.71 kOhm against 2 kOhm, S_CH at most 538 Ohm (share tau at most 1.20 ns against 1.5 ns)
+     - ``switch_ron`` bench at tt, ss_m20, ss_85 (Ron, and tau of bits 256 to 16 on the extracted DAC); ``channel`` bench for S_SAMP and S_CH at all five corners; ``first_settle`` bench for TOP against VREFM when the reset opens
+     - time constants on the extracted DAC with TOP held, each half with its capacitance to TOP, the substrate and the other plates: bits 256 to 16 at most 2.17 ns at ss_85 and 1.88 ns at ss_m20 against 2.5 ns, after bits 256 to 32 were widened (bit 256 2.64 ns and bits 128 to 32 up to 3.46 ns at ss_85 before, review of the finished converter below); reset 138 Ohm against 400; TOP within 0.0105 mV of VREFM when the reset opens (ss_85) against 0.15 mV on the extracted DAC and Cs (0.132 mV on the circuit of commit 08125bf, with Cs a schematic, whose cause was not pinned down); S_SAMP at most 1.71 kOhm against 2 kOhm, S_CH at most 538 Ohm (share tau at most 1.20 ns against 1.5 ns)
    * - DR-5
      - raw error 20 to 29 LSB against the function rows' 16 LSB: Cs parasitics and cap corners
      - high
-     - Cs from unit cells, sized with the CS node's junctions to 100 Cu at tt
+     - Cs from unit cells, drawn from the DAC's own unit cell (prism_cs), sized with its edge fringe and the CS node's junctions to 100 of the DAC's units
      - ``convert`` bench at every corner (raw offset and gain printed apart); ``channel`` bench charge per volt of Vpix
-     - on the DAC's schematic: raw error 2.75 LSB at tt (stand-in), and at most 3.75 LSB over the corners with gain -0.03 to 0.14 % in the earlier CI run; Cs at 99.9 to 100.1 units over the corners. On the extracted DAC the raw error is 20.5 to 28.0 LSB, the gain -2.5 to -3.4 %: the extraction counts each drawn unit 3 % large (design notes), the row is open with a 'tool:' reason, and the trims still reach it
+     - on the extracted DAC and Cs: raw error 3.5 (tt) to 4.5 LSB (ss_m20, ss_85) against 16, offset -3.1 to -3.5 LSB, gain -0.31 to +0.14 %; the drawn Cs is 98.72 to 99.01 of the DAC's units (``cs_units``). With Cs still a schematic the extraction's over-count of each drawn unit had given 20.5 to 28.0 LSB (design notes)
    * - DR-6
      - bottom-plate sampling did nothing; S_SAMP's injection stays
      - medium
@@ -62,32 +62,104 @@ made them, and a finding whose test is not built yet says so.
      - medium
      - corner ss_85 in the locked limits
      - every row of ``signoff run`` at ss_85
-     - every transistor row met at ss_85 but the function rows, which miss at every corner on the extracted DAC for the reason under DR-5
+     - every row met at ss_85
    * - DR-9
      - the SNDR budget left no room for distortion
      - medium
      - comparator noise <= 200 uV, smooth INL <= 0.35 LSB, droop and settling <= 0.1 LSB rms
      - the model's SNDR with HD2, HD3 and noise floor apart; ``cmp_noise`` bench
-     - SNDR met by 99 of 100 seeds 58.29 (ff_85) to 59.45 dB (ss_m20) against 55 dB. Without mismatch at tt: SNDR 59.76 dB, HD2 -86.2 dBc, HD3 -86.3 dBc, noise 0.362 LSB rms, so the noise dominates; the largest harmonic is HD2 at sf_m20 (-75.6 dBc), where the sampling switch's bow is largest. Comparator noise estimate 113 to 163 uV over the corners (preamplifier from .noise, latch by a hand formula)
+     - SNDR met by 99 of 100 seeds 58.28 (ff_85) to 59.42 dB (ss_m20) against 55 dB. Without mismatch at tt: SNDR 59.76 dB, HD2 -83.0 dBc, HD3 -89.3 dBc, noise 0.362 LSB rms, so the noise dominates; the largest harmonic is HD2 at sf_m20 (-73.9 dBc), where the sampling switch's bow is largest. Comparator noise estimate 113 to 163 uV over the corners (preamplifier from .noise, latch by a hand formula)
    * - DR-10
      - calibration read single codes: up to 3.05 LSB after calibration
      - high
      - each calibration input converted at four levels a quarter LSB apart; vrefm balances the two errors; one correction step
      - unit tests of the calibration function (tests/test_calibration.py); ``make mismatch`` over eight seeds at tt; the model's error over 100 seeds at ss_m20
-     - unit tests pass (offset 0.49 LSB, gain +-0.11 %, a 1.0 LSB bow of both signs, large errors); transfer error after calibration on transistors at most 1.0 LSB at every corner and 0.5 to 1.0 LSB over the eight mismatch seeds, on the extracted DAC. On the model at ss_m20, each of 100 seeds calibrated with its noise on: at most 1.50 LSB at the eight inputs (one conversion each), and the same at the other four corners
+     - unit tests pass (offset 0.49 LSB, gain +-0.11 %, a 1.0 LSB bow of both signs, large errors); transfer error at the eight inputs on transistors 0.5 (tt) to 1.5 LSB (ff_85) at the model's trims, on the extracted DAC and Cs, and 0.5 to 1.0 LSB over the eight mismatch seeds on the circuit before Cs was drawn. On the model at ss_m20, each of 100 seeds calibrated with its noise on: at most 1.50 LSB at the eight inputs (one conversion each), met by 99 of 100 seeds at every corner
+
+Review of the finished converter
+-------------------------------
+
+Findings on the finished single channel, each named R-1 to R-9 with its fix and the test or run that
+shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 6 20 22 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Result
+   * - R-1
+     - Cs a schematic against a drawn DAC: the extraction counts each drawn unit 3 % large, so the raw gain read -2.5 to -3.4 % and the function rows 20.5 to 28.0 LSB
+     - high
+     - Cs drawn as prism_cs from the DAC's own unit cell, strap and pitch (``layout/mim_unit.py``), 98 units in a ring of dummies, because the strap's fringe at the array's edge adds almost one unit; its own configuration holds it to 98.5 to 99.5 DAC units
+     - ``convert`` bench at every corner; ``signoff run signoff/prism_cs.toml`` (DRC, LVS, ``cs_units``)
+     - raw error 3.5 to 4.5 LSB against 16, calibrated trims vrefm 13 or 14 and rcal 15 or 16; ``cs_units`` 98.72 to 99.01; prism_cs SIGNOFF PASS, 3,226 um2
+   * - R-2
+     - the DAC's dummy ring reached VSS only through p+ taps, so its extraction left the ring and dummies on a floating node with 56 fF to TOP and about 95 fF to each half of bit 256
+     - medium
+     - a VSS port on prism_cdac and prism_cs, with each ring and its taps tied to it by metal
+     - LVS and extraction of both cells; ``cdac_weights`` before and after
+     - no floating node in either extraction; the weights did not move in any printed digit, because the extracted netlist had tied that node to ground through 1 mOhm
+   * - R-3
+     - ``prism/cdac_weights.py`` moved half B on a high decision, while the RTL, prism_cdac_sw and the model move half A
+     - low
+     - a high decision takes 2 C_kA, a low one gives 2 C_kB
+     - unit tests (``tests/test_cdac_weights.py``, ``tests/test_linearity.py``) with a heavy and a light half on each side; ``cdac_weights`` at three corners
+     - tests pass; the drawn DAC's DNL stays at 0.046 to 0.064 LSB
+   * - R-4
+     - the phase-margin bench drove each buffer from an ideal source, while the circuit feeds it from a ladder tap through a 32:1 mux (0.27 MOhm to tens of MOhm), and the input pair's capacitance to a tail that follows OUT makes a pole-zero pair near crossover
+     - medium
+     - the buffers get an inverting-input port and prism_refdrv makes the follower connection; the bench feeds each buffer from prism_ladder through its prism_mux32 at trim codes 0, 16 and 31 and breaks the loop between OUT and INN by Middlebrook's double injection, one buffer at a time
+     - ``refbuf_pm`` at every corner; the fault ``refdrv_rs_decimal``
+     - 64.6 (VREFM, ss_85, code 31) to 79.5 deg against 55 (79.1 to 84.3 deg from an ideal source); with ideal sources the new bench gives the old margins within 0.02 deg; the fault gives 4.6 deg and is caught
+   * - R-5
+     - the comparator benches held INN on 20 pF, where the circuit's VREFMC has 2 pF at the end of a 30 Ohm, 0.1 pF line from PADM, so the latch's kick moved INN about five times less than in the circuit
+     - medium
+     - ``cmp_decision``, ``cmp_offset`` and ``cmp_noise`` use prism_refdrv_net with PADM on 1 nH, 50 mOhm and 100 nF
+     - the three benches at every corner (``cmp_offset`` over 30 samples at tt)
+     - kick at VREFMC 1.0 mV (tt) to 1.7 mV (ff_85), settled to 1 uV within 5 ns; decision 0.47 to 1.76 ns, offset sigma 1.05 mV, noise 113 to 163 uV, each within 0.02 of what the old benches gave
+   * - R-6
+     - the switches' time constants took 2.63 pF for bit 256's half; on the extracted DAC with its routing and its coupling to the other plates bit 256 was 2.64 ns and bits 128 to 32 up to 3.46 ns at ss_85, against 2.5 ns
+     - medium
+     - the switches of bit 256 1.2 times wider, of bits 128 and 64 1.5 and 1.6 times, and bit 32's pfets 1.67 times; the crossed-corner table's Ron limits come from each corner's extracted capacitance
+     - ``switch_ron`` bench, tau of bits 256 to 16 stepped on the extracted DAC with TOP held, at tt, ss_m20 and ss_85; ``msb_step`` and ``first_settle`` at ss_85
+     - bits 256 to 16 at most 2.17 ns at ss_85, 1.88 ns at ss_m20 and 1.93 ns at the crossings, against 2.5 ns; at ss_85 TOP within 0.006 mV of its final level at the next edge after bit 256's step, within 0.003 mV at the first decision and within 0.0105 mV of VREFM when the reset opens, against 0.15 mV
+   * - R-7
+     - the reference pads recover over about four frames, and the model had fixed references while calibration converted 0.2 V four times and then 3.8 V four times
+     - medium
+     - the model converts frame by frame and books each rail's charge at every event, with each pad's resistance and time constant from a new block run; the two calibration inputs alternate
+     - unit tests (a plate-by-plate reference, a pad's recovery, held inputs against long runs, the bank); the ``model`` bench's droop lines; ``model_error_lsb`` of the ``convert`` bench
+     - each pad 19.2 to 26.0 Ohm and 1.62 to 2.20 us; a held 3.8 V moves the edge of code 962 by -0.36 to -0.63 LSB; the model gives the transistors' eight codes at tt and ss_m20 and one code apart at one input at the other three corners (one code low at one of the two highest inputs at every corner before)
+   * - R-8
+     - bit 1's VREFM switches were 0.84 um against the project's 1 um rule; comments in ``rail_z.sp`` (1 kOhm for 100 Ohm) and ``power.sp`` (trims at 16 while its pins set 17) were untrue; prism_refdrv.spice held a second subcircuit; the model bench printed its trims as a figure and its distortion lines without saying they come from the model without mismatch
+     - low
+     - XMN0 and XMP0 at 1 um; the comments mended and ``power.sp``'s pins set to 16; prism_refdrv_net in a file of its own; the trims printed as text and the distortion lines named ``*_nominal_*`` after a comment line
+     - the CI run below (``power``, ``convert`` and ``model`` benches, the fault ``refdrv_rs_decimal`` on the new file)
+     - power 0.960 mW at trims 16; the fault is caught at every corner
+   * - R-9
+     - the sign-off took 52 minutes on 8 cores and 352 CPU minutes, past CI's 2 hours on a 2-core machine
+     - high
+     - the convert bench calibrates on the model at its corner and runs two passes instead of three, the nominal one beside the rest; cheaper block runs; a 50 ps ceiling in ``cmp_decision`` and a +-5 mV ramp in ``cmp_offset``; the stand-in is gone; each bench run keeps at most two cores
+     - the clean-clone ``.ci/run`` named below
+     - @R9@
 
 Runs
 ----
 
-- The convert, phase-margin, decision-time and power figures are from the ``.ci/run`` of commit a88a3e1 on
-  2026-12-20, with the drawn DAC's extraction in every whole-circuit bench.
-- ``first_settle``, ``midscale`` and ``rail_z`` were run with ``signoff sim`` on the circuit of commit
-  08125bf on 2026-12-20 and ``msb_step`` on the same circuit before its commit, all on the extracted DAC. ``first_settle`` at ss_85
-  was also run on the DAC's schematic (``--schematic``) for comparison.
+- The convert, model, phase-margin, decision-time, offset, noise and power figures, the faults and both
+  capacitors' configurations are from the ``.ci/run`` of @RUN@, with the drawn DAC's and Cs's
+  extractions in every whole-circuit bench.
+- ``switch_ron`` (tau), ``first_settle`` and ``msb_step`` at ss_85 were run with ``signoff sim`` on the
+  circuit of that commit. ``midscale`` and ``rail_z`` were run on the circuit of commit 08125bf,
+  before Cs was drawn and the DAC's switches were widened, and ``msb_step`` at tt, ss_m20 and ff_85 and
+  ``first_settle`` at tt, ss_m20 and ff_85 on the same circuit; they were not run again.
 - ``channel``, ``startup`` and the crossed corners are from ``make crossed`` and ``signoff sim`` runs on
-  2026-12-20, recorded in the notes on crossed corners. ``switch_ron`` was not run again, because the switches did not change.
-- ``make mismatch`` ran on the circuit of commit 08125bf on 2026-12-20 (README).
-- The model's figures (DR-1, DR-9, DR-10) are from the ``model`` bench in the ``.ci/run`` of commit 7bc64c2
-  on 2026-12-20, at every corner.
+  2026-12-20, recorded in the notes on crossed corners; the switches' taus there are from the circuit
+  above.
+- ``make mismatch`` ran on the circuit of commit 08125bf on 2026-12-20 (README) and was not run again.
 
-Every block but the DAC was simulated from its schematic with estimated wire loads.
+Every block but the DAC and Cs was simulated from its schematic with estimated wire loads.

@@ -102,15 +102,18 @@ def on_model_trims(passes, measure, side_by_side):
         trims, record = calibrate(model_convert(blocks), Trims())
         print(f"model calibration: raw errors {', '.join(f'{e:+.2f}' for e in record['raw_errors_lsb'])} LSB, "
               f"trims vrefm {trims.vrefm} rcal {trims.rcal}", flush=True)
-        return blocks, trims, passes.convert(TEST_INPUTS_V, trims, "test")
+        return blocks, trims, record["solved"], passes.convert(TEST_INPUTS_V, trims, "test")
 
-    nominal_codes, (blocks, trims, codes) = both(nominal, calibrated, side_by_side)
+    nominal_codes, (blocks, trims, solved, codes) = both(nominal, calibrated, side_by_side)
     first = report_raw(nominal_codes)
     print(f"vrefm_trim = {trims.vrefm}")
     print(f"rcal_trim = {trims.rcal}")
-    same = "the same" if first == trims else "different"
-    print(f"trims: model vrefm {trims.vrefm} rcal {trims.rcal}, "
-          f"circuit's first solve vrefm {first.vrefm} rcal {first.rcal} ({same})")
+
+    # The circuit's own calibration would take a second pass from its first solve; compare like with like
+    same = "the same" if first == solved else "different"
+    print(f"first solve at nominal trims: model vrefm {solved.vrefm} rcal {solved.rcal}, "
+          f"circuit vrefm {first.vrefm} rcal {first.rcal} ({same}); model after its correction step: "
+          f"vrefm {trims.vrefm} rcal {trims.rcal}")
     report_test(codes)
     report_model(blocks, trims, codes)
 

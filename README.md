@@ -13,85 +13,91 @@ sky130_fd_sc_hd cells. Every analog block is simulated as transistors together w
 ## Block diagram
 
 ```
- PIX --[S_SAMP 5 V TG]-- CS (Cs, 99 Cu) --[S_CH 5 V nfet]-- LINE (16-channel line, 15 off stubs) - TOP
-                                                                                                  |
-   prism_cdac (drawn): 512 Cu common-centroid in a dummy ring, bits 256..2 in halves, bit 1 whole -+
+ PIX --[S_SAMP 5 V TG]-- CS (prism_cs, 98 Cu drawn) --[S_CH 5 V nfet]-- LINE (16-channel line, 15 off stubs) - TOP
+                                                                                                              |
+   prism_cdac (drawn): 512 Cu common-centroid in a dummy ring, bits 256..2 in halves, bit 1 whole -------------+
    prism_cdac_sw: half A at VREFT unless DN, half B at VREFB unless UP; TOP reset to VREFM (5 V nfet)
-                                                                                                  |
+                                                                                                              |
    prism_comparator: preamp + StrongARM + SR latch, TOP against VREFM ---> CMP --> prism_sar (RTL)
- VREF14 -- prism_ladder -- 3 x prism_mux32 -- prism_refbuf_n/p -- Rs -- pads (1 nH, 50 mOhm, 100 nF)
+ VREF14 -- prism_ladder -- 3 x prism_mux32 -- prism_refbuf_n/p (followers) -- Rs -- pads (1 nH, 50 mOhm, 100 nF)
                                               pads -- R_d -- on-chip VREFT, VREFB rails with C_on
  CLK 24 MHz -- prism_sar: SAMP CH RST_TOP CMP_EN UP[8:0] DN[8:0] --> CODE[9:0], VALID
 ```
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 7bc64c2 on 2026-12-20
-(`make test`, which runs `signoff run` on both configurations in `signoff/`; verdicts SIGNOFF PASS for
-prism_cdac and SIGNOFF OPEN for prism). The capacitor DAC is drawn (`make layout`), and every
-whole-circuit figure below was simulated on its Magic extraction. The other blocks were simulated from
+The figures below come from one run of `.ci/run` on a clean clone of @RUN@ (`make test`, which
+runs `signoff run` on the three configurations in `signoff/`; verdict SIGNOFF PASS for prism, prism_cdac
+and prism_cs). The capacitor DAC and the sampling capacitor are drawn (`make layout`), and every
+whole-circuit figure below was simulated on their Magic extractions. The other blocks were simulated from
 their schematics with estimated wire loads. The logic ran in Icarus through ngspice's bridge, except in
-the power bench, where it ran as sky130_fd_sc_hd transistors. The model ran on block simulations of
-the same corner, described in the datasheet (`doc/datasheet.md`), which has every figure and the
-curves.
+the power bench, where it ran as sky130_fd_sc_hd transistors. The model ran on block simulations of the
+same corner, described in the datasheet (`doc/datasheet.md`), which has every figure and the curves.
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| code span for 0 to 4.0 V, after calibration | at least 980 codes | 998.9 to 1001.0 codes | tt | transistors, extracted DAC |
-| transfer error at the eight inputs, after calibration | within +-3 LSB | 1.0 LSB at every corner | all | transistors, extracted DAC |
-| model against transistors at the eight inputs | within +-1.5 LSB | 1 code at every corner | all | model and transistors |
-| \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.457 to 0.484 LSB, no missing code | ff_85 | model |
-| SNDR, 97.17 kHz full-range sine, met by 99 of 100 seeds | at least 55 dB | 58.29 to 59.45 dB | ff_85 | model |
-| SNDR (stretch) | at least 58 dB | met, 58.29 dB at worst | ff_85 | model |
-| \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.391 to 0.556 LSB, missed at sf_m20 | sf_m20 | model |
-| raw error at the calibration inputs, nominal trims | at most 16 LSB | 20.5 to 28.0 LSB, open (see below) | ff_85 | transistors, extracted DAC |
-| the same on the DAC's schematic (stand-in) | at most 16 LSB | 2.75 LSB | tt only | transistors, DAC schematic |
-| phase margin of the reference buffers | at least 55 deg | 79.1 to 84.3 deg | ss_85 | transistors |
-| comparator decision at 0.16 mV overdrive | at most 12 ns | 0.47 to 1.78 ns | ss_85 | schematic |
+| code span for 0 to 4.0 V, after calibration | at least 980 codes | 999.4 to 1001.6 codes | tt | transistors, extracted DAC and Cs |
+| transfer error at the eight inputs, after calibration | within +-3 LSB | 0.5 to 1.5 LSB | ff_85 | transistors, extracted DAC and Cs |
+| raw error at the calibration inputs, nominal trims | at most 16 LSB | 3.5 to 4.5 LSB | ss_m20, ss_85 | transistors, extracted DAC and Cs |
+| model against transistors at the eight inputs, same trims | within +-1.5 LSB | 0 to 1 code | ss_85, sf_m20, ff_85 | model and transistors |
+| \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.501 to 0.540 LSB, no missing code | ff_85 | model |
+| SNDR, 97.17 kHz full-range sine, met by 99 of 100 seeds | at least 55 dB | 58.28 to 59.42 dB | ff_85 | model |
+| SNDR (stretch) | at least 58 dB | met, 58.28 dB at worst | ff_85 | model |
+| \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.420 to 0.598 LSB, missed at sf_m20 and ff_85 | sf_m20 | model |
+| phase margin of the reference buffers, fed through the ladder and muxes | at least 55 deg | 64.6 to 79.5 deg | ss_85 | transistors |
+| comparator decision at 0.16 mV overdrive | at most 12 ns | 0.47 to 1.76 ns | ss_85 | schematic |
 | power from VDD and VDDH at 2 MS/s | at most 2.4 mW | 0.960 mW | tt only | transistors, logic as cells |
 | comparator noise (estimate from .noise) | at most 250 uV (stretch) | 113 to 163 uV rms | ff_85 | schematic |
 | DAC DNL from the extracted weights, no mismatch | at most 0.8 LSB | 0.046 to 0.064 LSB | ff_85 | extracted layout |
-| area of the drawn DAC | reported | 16,422 um2 (152.8 x 107.5 um) | | layout |
-| comparator offset before trim, sigma of 30 samples | reported | 1.06 mV | tt | schematic, mismatch |
+| drawn Cs in units of the drawn DAC's unit (project row) | 98.5 to 99.5 | 98.72 to 99.01 | ss_m20 | extracted layout |
+| area of the drawn DAC and of Cs | reported | 16,422 and 3,226 um2 | | layout |
+| comparator offset before trim, sigma of 30 samples | reported | 1.05 mV | tt | schematic, mismatch |
 | reference buffers' input offset, sigma of 30 samples | reported | 1.98, 1.80, 3.85 mV (VREFT, VREFM, VREFB) | tt | schematic, mismatch |
 | logic testbench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | | RTL, gate netlist |
 | routing violations, setup and hold slack at 24 MHz, 5 % derate | 0, at least 0, at least 0 | 0, 0.298 ns, 0.155 ns | slow, fast | routed logic |
 
-The raw error at nominal trims misses its 16 LSB on the extracted DAC because of the extraction rather
-than the circuit. Magic's sky130A rules keep the MIM top plate (capm) on a plane of its own, so the
-met4 strap on each unit is counted as about 0.6 fF of coupling to the bottom plate, which capm shields in
-silicon. The drawn unit then reads 3 % above the kit's model, against a sampling capacitor that is
-still a schematic, and the raw gain moves by -2.5 to -3.4 %. The trims still take it out (rcal 2 to 6
-of 0 to 31). On the DAC's schematic the same bench gives 2.75 LSB. Both rows are open in
-`signoff/pending` with a reason that starts with 'tool:', and `make standin` (part of `make test`)
-holds the schematic figure to the limit. The design notes have the details and the trims' reach. The
-model, which reads the extracted capacitances, finds the same raw errors (+2 and -21 to -28 LSB).
+The drawn DAC (`layout/prism_cdac.png`) places 512 units and a ring of 100 dummies on a 4.48 by 4.84 um
+pitch. Each half of every split bit is mirrored about the array's centre, with bit 1 and the terminating
+unit in the middle four cells. TOP runs on met4 straps over the rows, and each bottom plate leaves on met2
+tracks under its columns and met3 buses to its pin on the lower edge. The sampling capacitor
+(`layout/prism_cs.png`) is 98 units of the same cell, strap and pitch, 14 by 7 in a ring of 44 dummies,
+drawn by the same code (`layout/mim_unit.py`). Both rings and their taps are tied to a VSS port by metal.
+Magic's sky130A rules count the met4 strap over each unit as about 0.6 fF of coupling to its bottom plate,
+which capm shields in silicon, so every drawn unit reads 3 % above the kit's model. Cs and the DAC now
+carry that over-count alike, and the ratio between them is the drawn one. The strap's fringe at the
+edge of Cs adds almost one unit, so 98 units with the CS node's junctions and diode make the 100 units
+that the full scale needs (design notes). Each cell has its own configuration (`signoff/prism_cdac.toml`,
+`signoff/prism_cs.toml`), which passes DRC in KLayout and Magic, LVS, and its own row.
 
-The drawn array (`layout/prism_cdac.png`) places 512 units and a ring of 100 dummies on a 4.48 by
-4.84 um pitch. Each half of every split bit is mirrored about the array's centre, with bit 1 and the
-terminating unit in the middle four cells. TOP runs on met4 straps over the rows, and each bottom plate
-leaves on met2 tracks under its columns and met3 buses to its pin on the lower edge. Its own
-configuration, `signoff/prism_cdac.toml`, passes DRC in KLayout and Magic, LVS and `cdac_dnl`.
-
-The typical conversion (`make typical`, the convert bench at tt in the same run) calibrated to vrefm 13
-and rcal 5 and gave:
+The convert bench calibrates on the model at its corner and converts on transistors at those trims,
+beside a pass at nominal trims that gives the raw error. At tt it chose vrefm 13 and rcal 16 and gave:
 
 | input (V) | 0.050 | 0.600 | 1.150 | 1.700 | 2.300 | 2.850 | 3.400 | 3.950 |
 |---|---|---|---|---|---|---|---|---|
-| code | 25 | 162 | 299 | 437 | 586 | 724 | 861 | 999 |
-| error (LSB) | +0.5 | 0.0 | -0.5 | 0.0 | -1.0 | -0.5 | -1.0 | -0.5 |
-| model code | 25 | 162 | 299 | 437 | 586 | 724 | 861 | 998 |
+| code | 25 | 162 | 299 | 437 | 587 | 724 | 862 | 999 |
+| error (LSB) | +0.5 | 0.0 | -0.5 | 0.0 | 0.0 | -0.5 | 0.0 | -0.5 |
+| model code | 25 | 162 | 299 | 437 | 587 | 724 | 862 | 999 |
+
+`make typical` calibrates the circuit itself in three passes on transistors. Run with `signoff sim` on
+the same circuit, it chose the same trims and gave the same eight codes.
 
 ### Model
 
-`prism/model.py` converts by charge balance at TOP, with the comparator's offset and noise, the kT/C
-noise of the sample and of the reset, and 0.5 % unit mismatch from fixed seeds. The `model` bench
-(`prism/model_bench.py`) first simulates the blocks at its corner (the extracted DAC's capacitances,
-TOP's capacitance and reset charge, the channel's charge table, the references at every trim code, the
-comparator's offset and noise), then calibrates each of 100 seeds with the circuit's own calibration
-function and takes DNL, INL and a 4096-point spectrum. The convert bench runs the same block
-simulations beside its circuit passes and compares the model's codes with the transistors' at the same
-trims. The datasheet describes each block run.
+`prism/model.py` converts frame by frame. At every event of a frame (the reset, the preset's release,
+the share and each bit's move) it keeps TOP's charge, books the charge that each reference rail gives to
+its plates, and lets each reference pad recover through its resistance into its capacitor. It carries
+the comparator's offset and noise, the kT/C noise of the sample and of the reset, and 0.5 % unit
+mismatch from fixed seeds. The `model` bench (`prism/model_bench.py`) first simulates the blocks at its
+corner (the extracted DAC's capacitances, TOP's capacitance and reset charge, the channel's charge table,
+the references at every trim code, each pad's resistance and recovery time, the comparator's offset and
+noise), then calibrates each of 100 seeds with the circuit's own calibration function and takes DNL and
+INL on held inputs and a 4096-point spectrum. The convert bench runs the same block simulations, then
+calibrates on the model and compares the model's codes with the transistors' at the same trims.
+
+The pads' memory is small but real: a held 3.8 V input leaves VREFT 0.21 to 0.37 mV low and VREFB
+0.16 to 0.30 mV high, which moves the edge of code 962 by -0.36 to -0.63 LSB over the corners. The
+calibration takes it out with the gain, and the calibration inputs alternate so that both see the same
+history.
 
 ### Logic
 
@@ -101,13 +107,13 @@ frame's outputs on every half cycle. `tb/prism_sar_reset_tb.sv` starts from unkn
 outputs that stay unknown after reset, on the RTL and on the synthesised gate netlist. `flow/run.sh`
 takes prism_sar through the stock OpenROAD flow on sky130_fd_sc_hd at 24 MHz, with both clock edges
 constrained in `flow/prism_sar.sdc`, and times the routed block at ss (1.60 V, -40 C) and ff (1.95 V,
--40 C) with a 5 % derate. The flow's timing showed the preset bits of UP dropping for up to 1.2 ns at
-edge 11.5, which the RTL no longer does (design notes).
+-40 C) with a 5 % derate.
 
 ### Mismatch
 
-`make mismatch` converts at tt over eight fixed mismatch seeds, on the extracted DAC. Its run on the
-circuit of commit 08125bf (2026-12-20) gave:
+`make mismatch` converts at tt over eight fixed mismatch seeds, each calibrated on its own circuit.
+It was not run again for this circuit. Its last run, on the circuit of commit 08125bf (2026-12-20),
+before Cs was drawn and the DAC's switches were widened, gave:
 
 | seed | vrefm | rcal | raw error (LSB) | code span (codes) | transfer error (LSB) |
 |---|---|---|---|---|---|
@@ -120,21 +126,17 @@ circuit of commit 08125bf (2026-12-20) gave:
 | 7 | 11 | 3 | 27.75 | 1000.85 | 0.5 |
 | 8 | 13 | 5 | 22.25 | 1000.43 | 1.0 |
 
-Every seed calibrates, with a transfer error of at most 1.0 LSB. The raw errors carry the extraction's
-gain shift described above.
+Every seed calibrated, with a transfer error of at most 1.0 LSB. The raw errors and the low rcal carry
+the gain error of that circuit's schematic Cs against the extracted DAC.
 
 ### CI time
 
-`make test` took 3099 s (52 minutes) on 8 cores in the run above, against an aim of 30 minutes, and its
-processes used 352 minutes of CPU time. The convert bench is the long path. Each of its three passes at
-a corner is one transient run of eight conversions, and one pass took 9.2 minutes on an idle core of
-this machine (tt, timed alone on 2026-12-20). Under the load of the other benches the passes took 12 to
-17 minutes each. The clean-clone runs before the model existed used 80 CPU minutes in all for 18
-such passes and everything else, so each pass then took under half of today's 9.2 minutes. The decks
-have changed since only in the logic's handling of the preset bits. The model's
-block runs add about 4 CPU minutes at each corner in the model bench, in the convert bench and in the
-planted comparator fault. They run at a lower priority, so the passes keep the cores. The overrun is
-listed in `signoff/pending`.
+`make test` took @WALL@ on 8 cores in the run above, against an aim of 30 minutes, and its
+processes used @CPU@ CPU minutes, against 190 (the `times` line of `.ci/run`), so a 2-core machine needs
+about @TWOCORE@ minutes. The convert bench is the long path: its pass at nominal trims runs beside the
+block runs, the model's calibration and the test pass, and one pass takes 7.5 to 11 CPU minutes at a
+corner. `make signoff` gives each bench run two cores and runs as many at once as there are cores. The
+design notes give the profile of a pass and what was cut.
 
 What is still open is listed in `signoff/pending`, and the design review's tests are in
 `doc/design_review.rst`. The crossed corners, which run outside CI, are in `doc/crossed-corners.md`.
@@ -145,20 +147,19 @@ Both commands do their own set-up on a machine that has the tools listed below.
 
 | command | what it does |
 |---|---|
-| `make typical` | builds the logic, calibrates the circuit at tt (1.8 V, 27 C) and converts the eight DC inputs, then prints each code and its error in LSB |
+| `make typical` | builds the logic, calibrates the circuit itself at tt (1.8 V, 27 C) and converts the eight DC inputs, then prints each code and its error in LSB |
 | `make test` | builds everything from source, runs the unit tests, runs `signoff run` on every configuration in `signoff/` and prints the pending list |
 
 Other targets:
 
 | command | what it does |
 |---|---|
-| `make convert CORNER=ss_m20` | the typical conversion at another corner |
+| `make convert CORNER=ss_m20` | the typical conversion at another corner, calibrated on the circuit |
 | `make model CORNER=ss_m20` | the model on that corner's block runs: SNDR, DNL and INL met by 99 of 100 seeds, and the design review's model runs |
-| `make calibrate CORNER=ss_m20` | converts the two calibration inputs on the model at that corner and prints both trims (`vrefm=14 rcal=6`) |
+| `make calibrate CORNER=ss_m20` | converts the two calibration inputs on the model at that corner and prints both trims (`vrefm=14 rcal=15`) |
 | `make plots RUN=...` | redraws the datasheet's curves from a finished `make test`, naming the run |
-| `make layout` | draws the capacitor DAC into `build/layout/prism_cdac.gds` and redraws `layout/prism_cdac.png` |
-| `make mismatch` | the convert bench at tt over eight fixed mismatch seeds, one run a core |
-| `make standin` | the convert bench on the DAC's schematic at tt, held to the raw-error limit |
+| `make layout` | draws the capacitor DAC and the sampling capacitor into `build/layout/` and redraws `layout/prism_cdac.png` and `layout/prism_cs.png` |
+| `make mismatch` | the convert bench at tt over eight fixed mismatch seeds, each calibrated on its own circuit, one run a core |
 | `make crossed` | each block's shortest bench at the crossed corners of `review/crossed.toml` |
 | `make review` | the design-review benches |
 

@@ -37,8 +37,8 @@ reasons above.
 | prism_ls5, non-overlap | t_nov_ns, smaller of two | >= 3 | 5.25 | 5.55 | 5.03 | 4.12 | 7.05 | 6.27 | 6.54 | pass |
 | front end start-up (DR-7) | ipix_max_ua, worst case | < 1 | 0.604 | 0.407 | 0.540 | 0.436 | 0.675 | 0.452 | 0.353 | pass |
 | front end start-up (DR-7) | top_max_v, worst case | < 1.8 | 0.004 | 0.018 | 0.004 | 0.018 | 0.017 | 0.002 | 0.016 | pass |
-| prism_cdac_sw, bit 256 | tau_msb_t/b_ns, larger | <= 2.5 | - | 1.67 | 1.76 | 2.15 | 2.35 | 1.92 | 2.18 | pass |
-| prism_cdac_sw, bit 256 | ron_msb_t/b_ohm, larger | 2.5 ns / C | - | 580 | 618 | 580 | 718 | 603 | 685 | pass |
+| prism_cdac_sw, bits 256 to 32 | tau_t/b_ns, largest | <= 2.5 | - | 1.39 | 1.50 | 1.77 | 1.93 | 1.55 | 1.82 | pass |
+| prism_cdac_sw, bit 256 | ron_msb_t/b_ohm, larger | 2.5 ns / C | - | 484 | 510 | 484 | 599 | 484 | 557 | pass |
 | prism_cdac_sw, bit 16 | tau_bit16_t/b_ns, larger | <= 2.5 | - | 1.16 | 1.37 | 1.49 | 1.69 | 1.19 | 1.38 | pass |
 | prism_cdac_sw, bit 16 | ron_bit16_t/b_ohm, larger | 2.5 ns / C | - | 6183 | 7275 | 6183 | 7929 | 5570 | 6486 | pass |
 | prism_cdac_sw, S_RST | ron_rst_ohm | <= 400 | - | 127 | 97 | 111 | 111 | 98 | 138 | pass |
@@ -64,9 +64,11 @@ its own, gives the same as ss_m20 to 0.1 fF.
 The coupling to the other plates is 14 % of bit 256's capacitance to TOP at typical passives. The
 measured time constants are 2 to 30 % longer than the on-resistance at 10 uA times the extracted
 capacitance, most for the VREFB nfets at the fast corners, so the time constant is the figure that
-counts and an on-resistance just under its limit is not enough. At the locked corners bit 256
-gives 1.66 ns (ff_85) to 2.64 ns (ss_85), over the budget at ss_85, and bit 16 at most 1.96 ns
-(ss_85).
+counts and an on-resistance just under its limit is not enough. With switches scaled to the bit
+weight, bit 256 gave 2.64 ns and bits 128 to 32 up to 3.46 ns at ss_85, because the smaller bits carry
+relatively more routing and coupling. With the switches of bits 256 to 32 widened 1.2 to 1.67 times,
+bits 256 to 32 give at most 2.17 ns at the locked corners (ss_85) and 1.93 ns at the crossings
+(sf_85), and bit 16 at most 1.96 ns (ss_85).
 
 The buffers' margins are taken with each input fed from its ladder tap through its mux, at trim codes
 0, 16 and 31. That source is 0.7 to 1.5 MOhm at tt and reaches 55 MOhm for VREFM's mux at ss_m20 and
@@ -94,3 +96,7 @@ its time constants on the extracted DAC (drawn with its dummy ring tied to a VSS
 bench with VREFMC on the circuit's own line and pad in place of 20 pF, and the phase-margin bench with
 each buffer fed from the ladder through its mux at trim codes 0, 16 and 31 and its loop broken between
 OUT and INN.
+
+The switch rows were taken again at every crossing and locked corner with `signoff sim review/crossed.toml
+switch_ron` after the switches of bits 256 to 32 were widened, on the circuit of the CI run that the
+README names.

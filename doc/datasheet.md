@@ -10,9 +10,9 @@ after a two-point calibration.
 
 Every figure below names its source: the model (Python, on block simulations of the same corner), the
 schematic, transistors (the whole converter in ngspice with its logic), or the extracted layout (the
-drawn capacitor DAC, extracted by Magic). Unless a line says otherwise, every figure comes from the
-`.ci/run` of commit 7bc64c2 on a clean clone on 2026-12-20, which ran `signoff run` on both
-configurations over the five corners.
+drawn capacitor DAC and sampling capacitor, extracted by Magic). Unless a line says otherwise, every
+figure comes from the `.ci/run` of @RUN@ on a clean clone, which ran `signoff run` on the three
+configurations over their corners.
 
 ## Pins
 
@@ -76,13 +76,16 @@ half an LSB of that offset.
 The two trims are set once for each part, at its temperature and supplies:
 
 1. Set both trims to 16 and convert 0.200 V and 3.800 V, each at four levels a quarter LSB apart
-   (for example 0.1985, 0.1995, 0.2005 and 0.2015 V), and take the mean code of each.
+   (for example 0.1985, 0.1995, 0.2005 and 0.2015 V), and take the mean code of each. Alternate the two
+   inputs (0.1985, 3.7985, 0.1995, 3.7995 V and so on), so that both means see the same history of the
+   reference pads, which recover over about four frames.
 2. Set rcal from the slope between the two means (0.25 % a step), then vrefm so that the errors at the
    two inputs balance (1 LSB a step; each step up moves every code down by one).
 3. Convert the eight levels again at those trims, solve again, and move each trim by at most one step.
 
-`make calibrate CORNER=...` runs this procedure on the model. The convert bench runs the same Python
-function on the transistor circuit.
+`make calibrate CORNER=...` runs this procedure on the model, and `make typical` and `make convert`
+on the transistor circuit. The sign-off's convert bench takes its trims from the model at its corner and
+converts on transistors at those trims.
 
 ## Results
 
@@ -92,21 +95,21 @@ Each range runs from the best to the worst corner, and the worst corner is named
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| code span for 0 to 4.0 V, after calibration | at least 980 codes | 998.9 to 1001.0 codes | tt | transistors, extracted DAC |
-| transfer error at the eight inputs, after calibration | within +-3 LSB | 1.0 LSB at every corner | all | transistors, extracted DAC |
-| model against transistors at the eight inputs, same trims | within +-1.5 LSB | 1 code at every corner | all | model and transistors |
-| \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.457 to 0.484 LSB, no missing code in 500 seeds | ff_85 | model, extracted DAC |
-| SNDR, 97.17 kHz full-range sine, 4096 samples, met by 99 of 100 seeds | at least 55 dB (58 dB stretch) | 58.29 to 59.45 dB | ff_85 | model |
-| \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.391 to 0.556 LSB, missed at sf_m20 | sf_m20 | model |
-| raw error at the calibration inputs, nominal trims | at most 16 LSB | 20.5 to 28.0 LSB, open (see open items) | ff_85 | transistors, extracted DAC |
-| the same on the DAC's schematic (stand-in) | at most 16 LSB | 2.75 LSB | tt only | transistors, DAC schematic |
-| phase margin of each reference buffer | at least 55 deg | 79.1 to 84.3 deg | ss_85 | transistors |
-| comparator decision at 0.16 mV overdrive | at most 12 ns | 0.47 to 1.78 ns | ss_85 | schematic |
+| code span for 0 to 4.0 V, after calibration | at least 980 codes | 999.4 to 1001.6 codes | tt | transistors, extracted DAC and Cs |
+| transfer error at the eight inputs, after calibration | within +-3 LSB | 0.5 to 1.5 LSB | ff_85 | transistors, extracted DAC and Cs |
+| raw error at the calibration inputs, nominal trims | at most 16 LSB | 3.5 to 4.5 LSB (offset -3.1 to -3.5 LSB, gain -0.31 to +0.14 %) | ss_m20, ss_85 | transistors, extracted DAC and Cs |
+| model against transistors at the eight inputs, same trims | within +-1.5 LSB | 0 to 1 code | ss_85, sf_m20, ff_85 | model and transistors |
+| \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.501 to 0.540 LSB, no missing code in 500 seeds | ff_85 | model, extracted DAC and Cs |
+| SNDR, 97.17 kHz full-range sine, 4096 samples, met by 99 of 100 seeds | at least 55 dB (58 dB stretch) | 58.28 to 59.42 dB | ff_85 | model |
+| \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.420 to 0.598 LSB, missed at sf_m20 and ff_85 | sf_m20 | model |
+| phase margin of each reference buffer, fed through the ladder and its mux at trim codes 0, 16, 31 | at least 55 deg | 64.6 to 79.5 deg | ss_85 | transistors |
+| comparator decision at 0.16 mV overdrive | at most 12 ns | 0.47 to 1.76 ns | ss_85 | schematic |
 | power from VDD and VDDH at 2 MS/s | at most 2.4 mW | 0.960 mW | tt only | transistors, logic as cells |
 | comparator noise, input-referred | reported (250 uV stretch) | 113 to 163 uV rms, an estimate from .noise | ff_85 | schematic |
-| comparator offset before trim, sigma of 30 samples | reported | 1.06 mV | tt only | schematic, mismatch |
+| comparator offset before trim, sigma of 30 samples | reported | 1.05 mV | tt only | schematic, mismatch |
 | reference buffers' input offset, sigma of 30 samples | reported | 1.98, 1.80 and 3.85 mV (VREFT, VREFM, VREFB) | tt only | schematic, mismatch |
 | DAC DNL from the extracted weights, no mismatch | at most 0.8 LSB | 0.046 to 0.064 LSB | ff_85 | extracted layout |
+| drawn Cs in units of the drawn DAC's mean unit | 98.5 to 99.5 | 98.72 to 99.01 | ss_m20 | extracted layout |
 | logic testbench, failed checks | 0 | 0 (1418 conversions, every code seen) | | RTL |
 | outputs unknown after reset | 0 | 0 (RTL and gate netlist) | | RTL, gates |
 | routing violations, stock OpenROAD flow | 0 | 0 | | routed logic |
@@ -120,25 +123,39 @@ noise at every decision, with the kT/C noise of the sample and of TOP's reset.
 
 ### The model
 
-The model converts by charge balance at TOP. After the reset opens and the preset is released, TOP
-holds the channel's charge for the pixel voltage, TOP's reset charge and the preset's step. Each
-decision compares TOP's deviation from VREFM, the charge over the total capacitance, with the
-comparator's offset plus its noise, and moves half A or half B of that bit between VREFT and VREFB.
-Bit 1 moves from VREFM. Its parameters come from block runs that the same bench makes at its corner:
+The model converts by charge balance at TOP, frame by frame. After the reset opens and the preset is
+released, TOP holds the channel's charge for the pixel voltage, TOP's reset charge and the preset's
+step. Each decision compares TOP's deviation from the VREFM pad with the comparator's offset plus its
+noise, and moves half A or half B of that bit between VREFT and VREFB. Bit 1 moves from VREFM. At every
+event the charge that each rail gives to its plates, and that the reset switch takes from the VREFM pad,
+lowers that pad, which recovers through its resistance into its capacitor. Its parameters come from
+block runs that the same bench makes at its corner:
 
 | parameter | block run |
 |---|---|
 | each bottom plate's capacitance to TOP | AC on the extracted DAC |
 | TOP's capacitance with the channel cut off, and TOP's reset charge | the analog top with the channel open, its reset opened and bit 256's half B stepped by its rails |
-| the channel's charge per volt, as a table over 0 to 4.0 V | the channel on the shared line, TOP held on 1 nF, 17 pixel levels |
+| the channel's charge per volt, as a table over 0 to 4.0 V | the channel with the extracted Cs on the shared line, TOP held on 1 nF, 9 pixel levels |
 | VREFT, VREFM and VREFB at each trim code | the ladder's taps and the buffers' offsets at DC |
-| comparator offset and noise | the cmp_offset deck without mismatch, and the cmp_noise deck |
+| each pad's resistance and recovery time | the references with a 20 uA step of load on each rail |
+| comparator offset and noise | the cmp_offset deck without mismatch on a +-3 mV ramp, and the cmp_noise deck |
 
 The model's unit mismatch is 0.5 % per unit, drawn from fixed seeds. The kit gives 0.16 % for the
-8.9 um2 unit (0.47 % over the square root of the area). Against the transistors the model reads one
-code low at one of the two highest test inputs at every corner and matches the other six. This points
-to a gain effect of about 0.5 LSB that it leaves out, such as the reference rails' droop during a
-conversion.
+8.9 um2 unit (0.47 % over the square root of the area). Static linearity is taken on inputs held until
+the pads repeat from frame to frame. Against the transistors the model gives the same eight codes at tt
+and ss_m20, and reads one code high at one of the eight inputs at ss_85, sf_m20 and ff_85.
+
+The pads' memory, from the model bench at each corner:
+
+| corner | VREFT, VREFM, VREFB below unloaded at a held 3.8 V (mV) | edge of code 962 moved by it (LSB) |
+|---|---|---|
+| tt | 0.261, -0.280, -0.204 | -0.452 |
+| ss_m20 | 0.337, -0.363, -0.267 | -0.585 |
+| ss_85 | 0.368, -0.397, -0.301 | -0.632 |
+| sf_m20 | 0.255, -0.271, -0.195 | -0.441 |
+| ff_85 | 0.205, -0.220, -0.160 | -0.359 |
+
+The calibration takes this out with the gain and offset.
 
 ## Curves
 
@@ -151,17 +168,21 @@ after a sign-off run).
 
 ![Spectrum of the model at tt](spectrum.png)
 
-The drawn capacitor DAC, 512 units and 100 dummies (`make layout`, which redraws this picture):
+The drawn capacitor DAC, 512 units and 100 dummies, and the sampling capacitor, 98 units of the same
+cell and 44 dummies (`make layout`, which redraws both pictures):
 
 ![Drawn capacitor DAC](../layout/prism_cdac.png)
+
+![Drawn sampling capacitor](../layout/prism_cs.png)
 
 ## Area and power
 
 | part | area | power at tt, 2 MS/s |
 |---|---|---|
 | capacitor DAC (drawn) | 16,422 um2 (152.8 x 107.5 um) | |
+| sampling capacitor (drawn) | 3,226 um2 | |
 | logic (routed by the stock flow) | 8,350 um2 die, 2,086 um2 of cells | |
-| analog blocks other than the DAC | not drawn | |
+| analog blocks other than the capacitors | not drawn | |
 | VDD (core, logic, comparator, references) | | 0.929 mW (0.516 mA) |
 | VDDH (front end, level shifters) | | 0.031 mW (6.2 uA) |
 | both supplies | | 0.960 mW, against 2.4 mW |
@@ -172,15 +193,11 @@ currents over two frames (power bench, same run).
 
 ## Open items
 
-- The raw error at nominal trims is 20.5 to 28.0 LSB on the extracted DAC against 16 LSB. Magic's
-  sky130A rules count about 0.6 fF of met4-to-met3 coupling in each drawn unit that the MIM top plate
-  shields in silicon, so the extracted unit is 3 % larger than the kit's model and the sampling capacitor,
-  still a schematic, is not. The trims reach it (rcal 2 to 6). On the DAC's schematic the raw error is
-  2.75 LSB at tt. For the same reason rcal keeps only 2 to 6 steps towards zero on the extracted DAC,
-  against 8.8 steps for four sigma of the buffers' offsets.
-- INL (stretch) is 0.556 LSB at sf_m20 against 0.5 LSB. The sampling switch's bow is largest there.
+- INL (stretch) is 0.598 LSB at sf_m20 and 0.522 LSB at ff_85 against 0.5 LSB. The sampling switch's
+  bow is largest at sf_m20.
 - The reset release is not synchronised inside the block (see Pins).
 - The whole-circuit benches drive the DAC from the logic with no gate delay. The routed logic takes up
   to 3.2 ns from the falling edge to an output at the slow corner, which leaves the DAC 17.6 ns of the
   half cycle; this has not been simulated.
-- Only the DAC is drawn. Every other block was simulated from its schematic with estimated wire loads.
+- Only the two capacitors are drawn. Every other block was simulated from its schematic with estimated
+  wire loads, and the comparator's drawn version is still to come.

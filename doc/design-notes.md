@@ -149,8 +149,33 @@ Each entry is a failure met while building the converter: what was seen, why, an
 ## Splitting the convert passes changed their codes
 
 - Symptom: to shorten the sign-off, each convert pass was run as two decks of four conversions side by side. At four of the five corners the first pass then gave one code less at one of the four 3.8 V levels than the single deck (tt: 938, 938, 938, 939 against 938, 938, 939, 939). The run was no shorter either, because the machine was already CPU-bound.
-- Cause: the second deck's first conversion follows the start-up rather than four earlier conversions. What carries over from one frame to the next was not pinned down; the reference rails' average load is one candidate.
+- Cause: the second deck's first conversion follows the start-up rather than four earlier conversions. What carries over is the reference pads' droop, which the entry on the references' memory below describes.
 - Fix: the passes run as single decks again, as the converter runs in use.
+
+## The references remembered the last frames' codes
+
+- Symptom: the DAC takes charge out of VREFT and the VREFM pad and returns it into VREFB in every frame, and each pad recovers through Rs into its 100 nF with a time constant of about 1.8 us, almost four frames. Calibration converted 0.2 V four times and then 3.8 V four times, so the two means saw different histories, and the model, whose references were fixed, could not follow either.
+- Cause: a half that leaves its preset rail during a conversion is put back at 11.5, which carries about C (VREFT - VREFB) from VREFT to VREFB every frame, 6 pC in all, whatever the code. On top of that come TOP's moves while plates sit on a rail, which depend on the input, and the reset switch's charge from the VREFM pad, which follows the code. The rails' block run gives each pad 20.9 to 21.1 Ohm and 1.75 to 1.81 us at tt, so a held input leaves VREFT and VREFB a few tenths of a millivolt apart from their unloaded levels.
+- Fix: the model now converts frame by frame. At every event of a frame (reset, preset release, share, each bit's move) it keeps TOP's charge, gives each rail the charge that its plates draw, and lets each pad recover as a capacitor tau / R behind R, both from the rails' block run. A scalar plate-by-plate reference in the tests gives the same droop to nine digits. Static linearity is taken on inputs held until the rails repeat from frame to frame. The calibration inputs now alternate (0.2 V, 3.8 V, four times), so that both means see the same history.
+
+## The sign-off took 52 minutes on eight cores
+
+- Symptom: `make test` took 3099 s and 352 CPU minutes in the CI run of commit 7bc64c2, and one convert pass at tt took 447 s on an idle core.
+- Profile of one pass at tt (`rusage all`): 5,219 equations, 18,280 accepted and 5,393 rejected time points for 4.11 us, and 86,690 iterations. Of 706 s of transient under load, 534 s went to device evaluation, 62 s to factoring, 20 s to solving and 30 s to truncation control. Three quarters of the accepted points lie within 4 ns after a clock edge, where the latch regenerates at trtol=1 after each rising edge and the DAC and the rails switch after each falling edge. ngspice's own code takes 91 % of the time, libm 7 % and the logic's cosimulation 0.1 %.
+- Cause: not the pass. The pass deck of commit 615d82e, run beside today's on the same netlist, takes the same time points (18,252 and 5,334), iterations and time within 3 %. The work around it grew: three sets of block runs at each corner, the model's seeds twice at each corner, three passes in turn at each corner and three more in the stand-in. Some 20 simulations shared 8 cores, and a pass then cost up to 657 CPU seconds instead of 447.
+- Fix: the convert bench takes its trims from the model calibrated on its corner's block runs, so it runs two passes instead of three, and the stand-in is gone with the function rows met. The block runs take 62 s instead of 212 s at tt (a 1 ns step ceiling and 9 levels in the channel's run, source stepping for the operating points, a +-3 mV offset ramp). cmp_decision runs under a 50 ps step ceiling instead of 20 ps and cmp_offset ramps over +-5 mV instead of +-10 mV, which halves both without moving their figures. In the sign-off every bench run keeps one core and signoff runs as many as there are cores. Tried and dropped: `bypass=1` (31 % faster, wrong codes) and a 2 ns step ceiling in the passes (same codes, 2 % faster).
+
+## The convert bench calibrates on the model
+
+The sign-off's convert bench takes its trims from the model calibrated on its corner's block runs. The model's raw errors at nominal trims matched the circuit's pass at nominal trims within a quarter LSB at every corner in the CI run named in the README, and its trims were vrefm 13 or 14 and rcal 15 or 16. The circuit's own calibration (`make convert`, three passes on transistors) was run on the same circuit at tt, ss_85 and ff_85:
+
+| corner | model's trims | circuit's own trims | transfer error at the model's trims | at the circuit's |
+|---|---|---|---|---|
+| tt | 13, 16 | 13, 16 | 0.5 LSB | 0.5 LSB |
+| ss_85 | 14, 15 | 13, 15 | 1.0 LSB | 1.0 LSB |
+| ff_85 | 13, 16 | 13, 16 | 1.5 LSB | 1.5 LSB |
+
+At ss_85 the model's offset at 0.2 V was a quarter LSB above the circuit's, so its vrefm rounded one step higher. It cost nothing in transfer error there. The circuit's own calibration was not run at ss_m20 and sf_m20. The bench prints the model's and the circuit's first solve side by side at every corner. `make typical`, `make convert` and `make mismatch` keep the circuit's own calibration, because a mismatch sample's block runs draw other mismatch than its passes.
 
 ## Trim reach against four sigma of offset and gain
 
@@ -167,8 +192,9 @@ This entry is a check rather than a failure. The trims must take out the systema
 | sf_m20 | 1.04 | 2.14 / 1.96 / 3.77 | 7.2 | 8.7 |
 | ff_85 | 1.10 | 1.85 / 1.69 / 3.84 | 7.5 | 8.5 |
 
-The systematic part is the trim that the calibration chose at each corner in the CI run named in the README, which includes the raw offset (vrefm 13 or 14 and rcal 2 to 6 on the extracted DAC over the five corners, and vrefm 14 with rcal 16 on the DAC's schematic at tt).
+The comparator benches now hold INN on the circuit's own VREFM network. The CI run named in the README gives 1.05 mV of comparator sigma at tt, 0.01 mV below the table's, which is taken as it stands.
 
-- vrefm: the calibration chose 13 or 14, so at least 13 steps remain on either side against 7.5 steps of four sigma. The offset is reached at every corner, and the eight mismatch seeds at tt (11 to 14) agree.
-- rcal on the DAC's schematic: the raw gain was -0.03 to +0.14 % over the five corners in the CI run of commit 8815325, and the calibration chose 16 at tt in this run's stand-in, so about 15 steps remain on either side against 8.8. The gain is reached at every corner.
-- rcal on the extracted DAC: the calibration chose 2 (ff_85) to 6 (ss_m20, ss_85), because the extraction counts each drawn unit 3 % large (the entry on the extracted DAC above). Only 2 to 6 steps remain towards zero, which is one to three sigma of the buffers' offsets rather than four. This shortfall is the extraction's over-count and not the circuit's, and it is listed in the pending list.
+The systematic part is the trim that the calibration chose at each corner in the CI run named in the README: vrefm 13 or 14 and rcal 15 or 16 over the five corners, on the extracted DAC and Cs.
+
+- vrefm: at least 13 steps remain on either side against 7.5 steps of four sigma. The offset is reached at every corner.
+- rcal: at least 15 steps remain on either side against 8.8 steps of four sigma. The gain is reached at every corner. Before Cs was drawn, the extraction's over-count of the DAC alone had taken rcal to 2 to 6 and left only 2 to 6 steps towards zero.
