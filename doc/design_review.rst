@@ -77,7 +77,7 @@ made them, and a finding whose test is not built yet says so.
      - unit tests pass (offset 0.49 LSB, gain +-0.11 %, a 1.0 LSB bow of both signs, large errors); transfer error at the eight inputs on transistors 0.5 (tt) to 1.5 LSB (ff_85) at the model's trims, on the extracted DAC and Cs, and 0.5 to 1.0 LSB over the eight mismatch seeds on the circuit before Cs was drawn. On the model at ss_m20, each of 100 seeds calibrated with its noise on: at most 1.50 LSB at the eight inputs (one conversion each), met by 99 of 100 seeds at every corner
 
 Review of the finished converter
--------------------------------
+--------------------------------
 
 Findings on the finished single channel, each named R-1 to R-9 with its fix and the test or run that
 shows it.
@@ -145,13 +145,13 @@ shows it.
      - high
      - the convert bench calibrates on the model at its corner and runs two passes instead of three, the nominal one beside the rest; cheaper block runs; a 50 ps ceiling in ``cmp_decision`` and a +-5 mV ramp in ``cmp_offset``; the stand-in is gone; each bench run keeps at most two cores
      - the clean-clone ``.ci/run`` named below
-     - @R9@
+     - ``make test`` 1689 s (28.2 minutes) on 8 cores and 179 CPU minutes, against 30 minutes and 190; SIGNOFF PASS for prism, prism_cdac and prism_cs; every figure the same as in the run before these last changes to the schedule
 
 Runs
 ----
 
 - The convert, model, phase-margin, decision-time, offset, noise and power figures, the faults and both
-  capacitors' configurations are from the ``.ci/run`` of @RUN@, with the drawn DAC's and Cs's
+  capacitors' configurations are from the ``.ci/run`` of commit 3eccd0d on 2026-12-20, with the drawn DAC's and Cs's
   extractions in every whole-circuit bench.
 - ``switch_ron`` (tau), ``first_settle`` and ``msb_step`` at ss_85 were run with ``signoff sim`` on the
   circuit of that commit. ``midscale`` and ``rail_z`` were run on the circuit of commit 08125bf,

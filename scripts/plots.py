@@ -39,7 +39,7 @@ def transfer_error(spec, run, out):
         axes.plot([float(v) for v, _, _ in found], [float(e) for _, _, e in found], "o-", label=corner)
     axes.axhspan(-3, 3, color="0.92", zorder=0)
     axes.set(xlabel="input at PIX (V)", ylabel="error after calibration (LSB)", ylim=(-3.5, 3.5),
-             title=f"Transfer error, transistors with the extracted DAC ({run})")
+             title=f"Transfer error, transistors with the extracted DAC and Cs ({run})")
     axes.title.set_fontsize(8)
     axes.legend(fontsize=7, ncol=5, loc="lower center")
     axes.grid(alpha=0.3)

@@ -26,7 +26,7 @@ sky130_fd_sc_hd cells. Every analog block is simulated as transistors together w
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of @RUN@ (`make test`, which
+The figures below come from one run of `.ci/run` on a clean clone of commit 3eccd0d on 2026-12-20 (`make test`, which
 runs `signoff run` on the three configurations in `signoff/`; verdict SIGNOFF PASS for prism, prism_cdac
 and prism_cs). The capacitor DAC and the sampling capacitor are drawn (`make layout`), and every
 whole-circuit figure below was simulated on their Magic extractions. The other blocks were simulated from
@@ -131,12 +131,13 @@ the gain error of that circuit's schematic Cs against the extracted DAC.
 
 ### CI time
 
-`make test` took @WALL@ on 8 cores in the run above, against an aim of 30 minutes, and its
-processes used @CPU@ CPU minutes, against 190 (the `times` line of `.ci/run`), so a 2-core machine needs
-about @TWOCORE@ minutes. The convert bench is the long path: its pass at nominal trims runs beside the
-block runs, the model's calibration and the test pass, and one pass takes 7.5 to 11 CPU minutes at a
-corner. `make signoff` gives each bench run two cores and runs as many at once as there are cores. The
-design notes give the profile of a pass and what was cut.
+`make test` took 1689 s (28.2 minutes) on 8 cores in the run above, against an aim of 30 minutes, and
+its processes used 179 CPU minutes, against 190 (the `times` line of `.ci/run`). A 2-core machine
+therefore needs at least 90 minutes; that is an estimate, and no 2-core run was made. The convert bench
+is the long path: its pass at nominal trims runs beside the block runs, the model's calibration and the
+test pass, and one pass takes 7.5 to 11 CPU minutes at a corner. `make signoff` gives each bench run
+at most two cores and runs as many at once as there are cores. The design notes give the profile of a
+pass and what was cut.
 
 What is still open is listed in `signoff/pending`, and the design review's tests are in
 `doc/design_review.rst`. The crossed corners, which run outside CI, are in `doc/crossed-corners.md`.

@@ -11,7 +11,7 @@ after a two-point calibration.
 Every figure below names its source: the model (Python, on block simulations of the same corner), the
 schematic, transistors (the whole converter in ngspice with its logic), or the extracted layout (the
 drawn capacitor DAC and sampling capacitor, extracted by Magic). Unless a line says otherwise, every
-figure comes from the `.ci/run` of @RUN@ on a clean clone, which ran `signoff run` on the three
+figure comes from the `.ci/run` of commit 3eccd0d on 2026-12-20 on a clean clone, which ran `signoff run` on the three
 configurations over their corners.
 
 ## Pins

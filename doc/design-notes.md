@@ -163,7 +163,7 @@ Each entry is a failure met while building the converter: what was seen, why, an
 - Symptom: `make test` took 3099 s and 352 CPU minutes in the CI run of commit 7bc64c2, and one convert pass at tt took 447 s on an idle core.
 - Profile of one pass at tt (`rusage all`): 5,219 equations, 18,280 accepted and 5,393 rejected time points for 4.11 us, and 86,690 iterations. Of 706 s of transient under load, 534 s went to device evaluation, 62 s to factoring, 20 s to solving and 30 s to truncation control. Three quarters of the accepted points lie within 4 ns after a clock edge, where the latch regenerates at trtol=1 after each rising edge and the DAC and the rails switch after each falling edge. ngspice's own code takes 91 % of the time, libm 7 % and the logic's cosimulation 0.1 %.
 - Cause: not the pass. The pass deck of commit 615d82e, run beside today's on the same netlist, takes the same time points (18,252 and 5,334), iterations and time within 3 %. The work around it grew: three sets of block runs at each corner, the model's seeds twice at each corner, three passes in turn at each corner and three more in the stand-in. Some 20 simulations shared 8 cores, and a pass then cost up to 657 CPU seconds instead of 447.
-- Fix: the convert bench takes its trims from the model calibrated on its corner's block runs, so it runs two passes instead of three, and the stand-in is gone with the function rows met. The block runs take 62 s instead of 212 s at tt (a 1 ns step ceiling and 9 levels in the channel's run, source stepping for the operating points, a +-3 mV offset ramp). cmp_decision runs under a 50 ps step ceiling instead of 20 ps and cmp_offset ramps over +-5 mV instead of +-10 mV, which halves both without moving their figures. In the sign-off every bench run keeps one core and signoff runs as many as there are cores. Tried and dropped: `bypass=1` (31 % faster, wrong codes) and a 2 ns step ceiling in the passes (same codes, 2 % faster).
+- Fix: the convert bench takes its trims from the model calibrated on its corner's block runs, so it runs two passes instead of three, and the stand-in is gone with the function rows met. The block runs take 62 s instead of 212 s at tt (a 1 ns step ceiling and 9 levels in the channel's run, source stepping for the operating points, a +-3 mV offset ramp). cmp_decision runs under a 50 ps step ceiling instead of 20 ps and cmp_offset ramps over +-5 mV instead of +-10 mV, which halves both without moving their figures. In the sign-off each bench run keeps at most two cores, so that the convert bench's pass at nominal trims runs beside its test pass, and signoff runs as many bench runs at once as there are cores. With one core a run, the passes ran in turn, and a clean-clone run took 1914 s and 181 CPU minutes; with two it took 1689 s and 179 CPU minutes (the run named in the README). Tried and dropped: `bypass=1` (31 % faster, wrong codes) and a 2 ns step ceiling in the passes (same codes, 2 % faster).
 
 ## The convert bench calibrates on the model
 
