@@ -90,7 +90,7 @@ Each entry is a failure met while building the converter: what was seen, why, an
 
 - Symptom: with Cs drawn as 99 units in a ring of dummies, the model bench at tt gave raw errors of -4.50 and +4.75 LSB at nominal trims, a gain of +1.0 %, and calibrated to rcal 20. The channel bench counted the CS node as 104.0 of the kit's units, which is 100.95 of the DAC's extracted units against the 100 that the full scale needs.
 - Cause: the extracted Cs is 2018.6 fF at tt, 99.97 of the DAC's extracted 20.192 fF units. Of its 78.8 fF of wiring, 59 fF is the strap's over-count of 0.598 fF a unit, the same as on every DAC unit, so it cancels in the ratio. The other 20 fF is the met4 strap's fringe to the dummies and the ring at the array's edge. In the DAC the same fringe is TOP's stray to VSS, which weighs no bit, but in Cs it adds to the sampling capacitance. That fringe is real metal coupling, so silicon has it too.
-- Fix: Cs is 98 units (14 by 7 in its ring). prism_cs's own sign-off configuration measures the drawn Cs in units of the drawn DAC's mean unit (the cs_units bench) and holds it to 98.5 to 99.5, so that the CS node with its junctions and diode stays within 0.5 % of 100 units. It gives 98.72 (ss_m20) to 99.01 (ff_85).
+- Fix: Cs is 98 units (14 by 7 in its ring). prism_cs's own sign-off configuration measures the drawn Cs in units of the drawn DAC's mean unit (the cs_units bench) and holds it to 98.5 to 99.5, so that the CS node with its junctions and diode stays within 0.5 % of 100 units. It gives 98.72 (ss_m20) to 99.01 (ff_85), and the channel bench at tt counts the whole CS node as 102.88 of the kit's units, 99.8 of the DAC's extracted units.
 
 ## The dummy rings reached VSS only through the substrate
 
