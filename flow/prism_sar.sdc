@@ -16,7 +16,7 @@ set_timing_derate -late 1.05
 
 # PORT DRIVERS AND LOADS
 set_input_transition 0.3 [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {cmp rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {cmp rst_n scan chsel[*]}]
 set_load 0.03 [all_outputs]
 
 # COMPARATOR DECISION
@@ -45,3 +45,11 @@ set_output_delay -clock clk -clock_fall -min 0.0 -add_delay $outputs
 set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay -ignore_clock_latency 4.0 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# MODE PINS
+# scan and chsel are static pins of the chip, caught by a register stage on every falling
+# edge. They get the reset's bound, so that the bits of a change reach that stage together.
+set mode_pins [get_ports {scan chsel[*]}]
+set_input_delay -clock clk 0.0 $mode_pins
+set_max_delay -ignore_clock_latency 4.0 -from $mode_pins
+set_false_path -hold -from $mode_pins

@@ -4,28 +4,33 @@ module prism_sar_reset_tb;
 
     localparam real PERIOD = 1000.0 / 24.0;  // ns
     localparam int  FRAME  = 24;             // half cycles
-    localparam int  WIDTH  = 33;             // output bits
+    localparam int  WIDTH  = 42;             // output bits
 
     // Inputs start unknown, as at power-up.
-    logic       clk, rst_n, cmp;
-    logic       samp, ch, rst_top, cmp_en, valid;
+    logic       clk, rst_n, cmp, scan;
+    logic [3:0] chsel;
+    logic       samp, ch, rst_top, cmp_en, valid, samp_all;
     logic [8:0] up, dn;
     logic [9:0] code;
+    logic [3:0] addr, ch_id;
 
     prism_sar dut (.*);
 
-    wire [WIDTH - 1:0] outputs = {samp, ch, rst_top, cmp_en, up, dn, code, valid};
+    wire [WIDTH - 1:0] outputs = {samp, ch, rst_top, cmp_en, up, dn, code, valid, addr, samp_all, ch_id};
     logic [WIDTH - 1:0] unknown = '0;
 
     function automatic string bit_name(input int index);
-        if (index == 32) return "samp";
-        if (index == 31) return "ch";
-        if (index == 30) return "rst_top";
-        if (index == 29) return "cmp_en";
-        if (index >= 20) return $sformatf("up[%0d]", index - 20);
-        if (index >= 11) return $sformatf("dn[%0d]", index - 11);
-        if (index >= 1)  return $sformatf("code[%0d]", index - 1);
-        return "valid";
+        if (index == 41) return "samp";
+        if (index == 40) return "ch";
+        if (index == 39) return "rst_top";
+        if (index == 38) return "cmp_en";
+        if (index >= 29) return $sformatf("up[%0d]", index - 29);
+        if (index >= 20) return $sformatf("dn[%0d]", index - 20);
+        if (index >= 10) return $sformatf("code[%0d]", index - 10);
+        if (index == 9)  return "valid";
+        if (index >= 5)  return $sformatf("addr[%0d]", index - 5);
+        if (index == 4)  return "samp_all";
+        return $sformatf("ch_id[%0d]", index);
     endfunction
 
     task automatic check(input string when);
@@ -62,8 +67,11 @@ module prism_sar_reset_tb;
         end
 
         // RELEASE MID-CYCLE, THEN TWO FRAMES AND A HALF
-        // The comparator's latch always holds a level, so cmp is known from here on.
+        // The comparator's latch always holds a level, and the mode pins are tied on the chip, so
+        // all inputs are known from here on. Row scan makes ADDR and SAMP_ALL move.
         cmp = 1'b0;
+        scan = 1'b1;
+        chsel = 4'd9;
         #(PERIOD / 4) rst_n = 1'b1;
         repeat (FRAME * 5 / 2) begin
             #(PERIOD / 4) clk = ~clk;
