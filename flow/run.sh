@@ -41,6 +41,31 @@ for corner in slow fast; do
     hold+=("$(awk '$1 == "hold_slack" { print $2 }' "$log")")
 done
 
+# CLOCK TO OUTPUT
+# The typical view is timed for this table only, and its slacks are no figures. A row holds the
+# latest bit of an output among those launched by one clock edge.
+typical=$(dirname "$lib")/sky130_fd_sc_hd__tt_025C_1v80.lib
+[[ -f $typical ]] || fail "no Liberty for the typical view"
+CORNER_LIB=$typical RESULTS=$results SDC=$root/flow/prism_sar.sdc \
+    openroad -no_splash -exit "$root/flow/timing.tcl" > "$work/timing_typical.log" 2>&1 \
+    || fail "timing at the typical view stopped, see $work/timing_typical.log"
+awk '
+    FNR == 1 { view++ }
+    $1 == "clock_to_output" {
+        name = $2; sub(/\[.*/, "", name)
+        key = name " " $3
+        if (!(key in order)) { order[key] = ++rows; keys[rows] = key }
+        if (!((key, view) in delay) || $4 > delay[key, view]) delay[key, view] = $4
+    }
+    END {
+        printf "%-10s %-7s %8s %8s %8s\n", "output", "launch", "slow_ns", "fast_ns", "typ_ns"
+        for (i = 1; i <= rows; i++) {
+            split(keys[i], part, " ")
+            printf "%-10s %-7s %8.3f %8.3f %8.3f\n", part[1], part[2], delay[keys[i], 1], delay[keys[i], 2], delay[keys[i], 3]
+        }
+    }' "$work/timing_slow.log" "$work/timing_fast.log" "$work/timing_typical.log" > "$work/clock_to_output.txt"
+[[ $(wc -l < "$work/clock_to_output.txt") -gt 1 ]] || fail "no clock-to-output delays in the timing logs"
+
 # FIGURES
 for value in "$violations" "${setup[@]}" "${hold[@]}"; do
     [[ $value =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || fail "a figure could not be read"
