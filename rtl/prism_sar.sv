@@ -24,12 +24,13 @@ module prism_sar #(
     // RESET SYNCHRONISER
     // Assertion is immediate. Release reaches the registers just after a falling edge, so the
     // rising-edge register has half a cycle and the falling-edge ones a whole cycle of recovery.
+    // The first stage takes rst_n itself rather than a constant, which would need a tie cell.
     logic [1:0] reset_sync;
     logic       reset_n;
 
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) reset_sync <= '0;
-        else        reset_sync <= {reset_sync[0], 1'b1};
+        else        reset_sync <= {reset_sync[0], rst_n};
 
     assign reset_n = reset_sync[1];
 
