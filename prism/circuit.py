@@ -10,14 +10,36 @@ T_CLK = 1e-9 * 1000 / 24.0       # 24 MHz
 FRAME = 12 * T_CLK
 CLOCK_DELAY = 20e-9
 RESET_RELEASE = 90e-9
-FIRST_EDGE = CLOCK_DELAY + 2 * T_CLK     # frame edge 0 of the first conversion
-UPPER_LEVELS = ["prism_channel", "prism_line", "prism_refdrv", "prism_refdrv_net", "prism_analog"]
+# RST_N is released through two falling-edge stages, so frame edge 0 of the first conversion is the fourth
+# rising edge; that first frame converts channel 0, which sampled during the reset
+FIRST_EDGE = CLOCK_DELAY + 4 * T_CLK
+CHANNELS = 16
+PARK_V = 2.000           # held pixels that a pass does not read
+UPPER_LEVELS = ["prism_channel", "prism_line", "prism_seq", "prism_refdrv", "prism_refdrv_net", "prism_analog"]
 LOGIC_SOURCES = ["rtl/prism_sar.sv", "rtl/prism_sar_cosim.sv"]
 
-# d_cosim lists a vector most significant bit first
+# d_cosim takes the ports in their order, inputs first, each most significant bit first
+COSIM_IN = ["chsel3", "chsel2", "chsel1", "chsel0", "scan", "cmp", "rst", "clk"]
 COSIM_OUT = ([f"code{k}" for k in range(9, -1, -1)] + [f"dn{k}" for k in range(8, -1, -1)]
-             + [f"up{k}" for k in range(8, -1, -1)] + ["cmp_en", "rst_top", "ch", "samp"])
-LOGIC_TO_ANALOG = ["samp", "ch", "rst_top", "cmp_en"] + [f"up{k}" for k in range(9)] + [f"dn{k}" for k in range(9)]
+             + [f"up{k}" for k in range(8, -1, -1)] + ["cmp_en", "rst_top", "ch", "samp"]
+             + ["valid"] + [f"chid{k}" for k in range(3, -1, -1)] + ["all"] + [f"a{k}" for k in range(3, -1, -1)])
+LOGIC_TO_ANALOG = (["samp", "ch", "rst_top", "cmp_en"] + [f"up{k}" for k in range(9)] + [f"dn{k}" for k in range(9)]
+                   + [f"a{k}" for k in range(4)] + ["all"])
+READ_BACK = [f"code{k}" for k in range(10)] + [f"chid{k}" for k in range(4)]
+
+# ROUTED LOGIC'S CLOCK-TO-OUTPUT DELAYS (ns)
+# From the flow's timing of the routed prism_sar with its 5 % derate (flow/run.sh, clock_to_output.txt),
+# the latest bit of each output from the falling edge that launches it: ss at 1.60 V and -40 C for the slow
+# corners, ff at 1.95 V and -40 C for ff_85, tt at 1.80 V and 25 C for tt.
+CLOCK_TO_OUTPUT_NS = {
+    "slow": {"samp": 3.225, "ch": 3.184, "rst_top": 3.195, "cmp_en": 2.727, "up": 3.335, "dn": 2.735, "code": 2.659,
+             "addr": 3.111, "samp_all": 2.702, "ch_id": 2.620, "valid": 2.547},
+    "fast": {"samp": 1.015, "ch": 1.006, "rst_top": 1.020, "cmp_en": 0.940, "up": 1.060, "dn": 0.943, "code": 0.922,
+             "addr": 1.050, "samp_all": 0.931, "ch_id": 0.908, "valid": 0.885},
+    "typical": {"samp": 1.505, "ch": 1.560, "rst_top": 1.486, "cmp_en": 1.347, "up": 1.568, "dn": 1.350, "code": 1.318,
+                "addr": 1.512, "samp_all": 1.334, "ch_id": 1.299, "valid": 1.265},
+}
+LIBRARY_OF_PROCESS = {"tt": "typical", "ff": "fast", "ss": "slow", "sf": "slow", "fs": "slow"}
 
 
 class SimulationError(RuntimeError):
@@ -63,19 +85,41 @@ def pix_source(levels):
     for k, level in enumerate(levels[1:], start=1):
         change = FIRST_EDGE + (k - 1) * FRAME + 2 * T_CLK
         points += [(change, points[-1][1]), (change + 1e-9, level)]
-    return "VPIX pixsrc 0 pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"
+    return "VPIX0 pixsrc0 0 pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"
 
 
 def read_times(count):
     return [FIRST_EDGE + (k + 1) * FRAME + 5e-9 for k in range(count)]
 
 
-def deck(header, netlist, levels, vrefm, rcal, vvp, title="convert", extra_save=()):
-    count = len(levels)
+def logic_delays(process):
+    """sim_args that delay each output of the logic by its routed clock-to-output time at this process corner."""
+    library = LIBRARY_OF_PROCESS.get(process)
+    if library is None:
+        raise SimulationError(f"no clock-to-output delays for process {process!r}")
+    return [f"+tco_{name}={ns:.3f}" for name, ns in CLOCK_TO_OUTPUT_NS[library].items()]
+
+
+def deck(header, netlist, levels, vrefm, rcal, vvp, title="convert", extra_save=(), row=None, pads=None, process=None):
+    """levels: channel 0's input in each frame of single mode. row: the 16 inputs of one row in row scan, in which
+    the first frame converts channel 0's reset sample and frames 1 .. 16 convert channels 0 .. 15. pads: the pads'
+    capacitor voltages (VREFT, VREFM, VREFB) to start from."""
+    process = process or os.environ.get("SIGNOFF_PROCESS")
+    if row is not None and len(row) != CHANNELS:
+        raise SimulationError(f"a row holds {CHANNELS} inputs, not {len(row)}")
+    count = CHANNELS + 1 if row is not None else len(levels)
     stop = read_times(count)[-1] + 2e-9
-    pins = " ".join(["pix voff clk"] + [f"l_{n}" for n in ["samp", "ch", "rst_top", "cmp_en"]]
-                    + [f"l_up{k}" for k in range(9)] + [f"l_dn{k}" for k in range(9)] + ["cmp vref14"]
+    pins = " ".join([f"pix{k}" for k in range(CHANNELS)] + ["clk"] + [f"l_{n}" for n in LOGIC_TO_ANALOG] + ["cmp vref14"]
                     + [f"trim_m{b}" for b in range(5)] + [f"trim_r{b}" for b in range(5)] + ["padt padm padb vdd vddh 0"])
+    if row is not None:
+        pixels = [f"VPIX{k} pixsrc{k} 0 {level:.6f}" for k, level in enumerate(row)]
+    else:
+        pixels = [pix_source(levels)] + [f"VPIX{k} pixsrc{k} 0 {PARK_V:.6f}" for k in range(1, CHANNELS)]
+    initial = []
+    if pads is not None:
+        if len(pads) != 3:
+            raise SimulationError(f"expected three pad voltages, got {pads!r}")
+        initial = [".ic " + " ".join(f"v({node})={volts:.6f}" for node, volts in zip(("capt", "capm", "capb"), pads))]
     lines = [
         f"* {title}",
         f'.include "{header}"',
@@ -88,10 +132,14 @@ def deck(header, netlist, levels, vrefm, rcal, vvp, title="convert", extra_save=
         "* TRIMS",
         *trim_sources("m", vrefm), *trim_sources("r", rcal),
         "",
-        "* PIXEL SOURCE: 500 OHM, 10 PF",
-        pix_source(levels),
-        "RPIX pixsrc pix 500",
-        "CPIX pix 0 10p",
+        "* PIXEL SOURCES: 500 OHM, 10 PF EACH",
+        *pixels,
+        *(f"RPIX{k} pixsrc{k} pix{k} 500\nCPIX{k} pix{k} 0 10p" for k in range(CHANNELS)),
+        "",
+        "* MODE: SCAN AND CHSEL, STATIC",
+        f"VSCAN scan 0 {{{'vdd' if row is not None else 0}}}",
+        "VCHSEL chsel 0 0",
+        *initial,
         "",
         "* CLOCK AND RESET",
         f"VCLK clksrc 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} 200p 200p {T_CLK / 2 - 200e-12:.6e} {T_CLK:.6e})",
@@ -100,14 +148,16 @@ def deck(header, netlist, levels, vrefm, rcal, vvp, title="convert", extra_save=
         f"VRST rstsrc 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 200e-12:.4e} {{vdd}})",
         "",
         "* LOGIC: prism_sar IN ICARUS",
-        "AIN [cmp rstsrc clk] [d_cmp d_rst d_clk] tologic",
+        "AIN [chsel chsel chsel chsel scan cmp rstsrc clk] [" + " ".join("d_" + n for n in COSIM_IN) + "] tologic",
         ".model tologic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p)",
-        f"ASAR [d_cmp d_rst d_clk] [{' '.join('d_' + n for n in COSIM_OUT)}] sar",
-        f'.model sar d_cosim simulation="ivlng" sim_args=["./{vvp}"]',
-        f"AOUT [{' '.join('d_' + n for n in LOGIC_TO_ANALOG + [f'code{k}' for k in range(10)])}] "
-        f"[{' '.join('l_' + n for n in LOGIC_TO_ANALOG + [f'code{k}' for k in range(10)])}] fromlogic",
+        f"ASAR [{' '.join('d_' + n for n in COSIM_IN)}] [{' '.join('d_' + n for n in COSIM_OUT)}] sar",
+        "* the routed block's clock-to-output delays are in the logic; d_cosim's own delay is cut from 1 ns",
+        f'.model sar d_cosim simulation="ivlng" sim_args=["./{vvp}" '
+        + " ".join(f'"{arg}"' for arg in logic_delays(process)) + "] delay=10p",
+        f"AOUT [{' '.join('d_' + n for n in LOGIC_TO_ANALOG + READ_BACK)}] "
+        f"[{' '.join('l_' + n for n in LOGIC_TO_ANALOG + READ_BACK)}] fromlogic",
         ".model fromlogic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=150p t_fall=150p)",
-        *(f"RC{k} l_code{k} 0 1meg" for k in range(10)),
+        *(f"RC{name} l_{name} 0 1meg" for name in READ_BACK),
         "",
         "* CONVERTER",
         f"XA {pins} prism_analog",
@@ -117,17 +167,19 @@ def deck(header, netlist, levels, vrefm, rcal, vvp, title="convert", extra_save=
         ".options klu trtol=1",
         f".tran 1n {stop:.6e}",
         ".control",
-        "save " + " ".join(f"v(l_code{k})" for k in range(10)) + " " + " ".join(extra_save),
+        "save " + " ".join(f"v(l_{name})" for name in READ_BACK) + " v(capt) v(capm) v(capb) " + " ".join(extra_save),
         "run",
-        "wrdata codes.txt " + " ".join(f"v(l_code{k})" for k in range(10)),
+        "wrdata codes.txt " + " ".join(f"v(l_{name})" for name in READ_BACK),
+        "wrdata pads.txt v(capt) v(capm) v(capb)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def read_codes(path, count, vdd):
-    """Codes of the frames, read from the logic's outputs after each frame's last edge."""
+def read_codes(path, count, vdd, channels=None):
+    """Codes of the frames, read from the logic's outputs after each frame's last edge. With channels, each frame's
+    CH_ID must name the channel given for it."""
     rows = []
     for line in pathlib.Path(path).read_text().split("\n"):
         words = line.split()
@@ -141,11 +193,23 @@ def read_codes(path, count, vdd):
         index = next((i for i, t in enumerate(times) if t >= when), None)
         if index is None:
             raise SimulationError(f"the run ended before {when * 1e9:.1f} ns")
-        bits = [rows[index][1 + 2 * k] for k in range(10)]
+        bits = [rows[index][1 + 2 * k] for k in range(len(READ_BACK))]
         if any(0.2 * vdd < b < 0.8 * vdd for b in bits):
-            raise SimulationError(f"a code bit is undecided at {when * 1e9:.1f} ns: {bits}")
-        codes.append(sum(1 << k for k, b in enumerate(bits) if b > vdd / 2))
+            raise SimulationError(f"a code or CH_ID bit is undecided at {when * 1e9:.1f} ns: {bits}")
+        word = sum(1 << k for k, b in enumerate(bits) if b > vdd / 2)
+        code, channel = word & 0x3FF, word >> 10
+        if channels is not None and channel != channels[len(codes)]:
+            raise SimulationError(f"frame {len(codes)} belongs to channel {channel}, not {channels[len(codes)]}")
+        codes.append(code)
     return codes
+
+
+def read_pads(path):
+    """The pads' capacitor voltages (VREFT, VREFM, VREFB) at the end of a pass, the state that the next starts from."""
+    rows = [line.split() for line in pathlib.Path(path).read_text().split("\n") if line.strip()]
+    if not rows or len(rows[-1]) != 6:
+        raise SimulationError(f"{path} holds no pad voltages")
+    return [float(rows[-1][k]) for k in (1, 3, 5)]
 
 
 def run(folder, text, name, netlist):
