@@ -91,15 +91,11 @@ foreach bit 8 7 6 5 4
   let b_rise_2v = b_high - 0.8e-3
   let b_fall_1v = b_low + 8e-3
   let b_fall_2v = b_low + 0.8e-3
-  * a crossing that is not found leaves 1 s between the two times
-  let a_fall_1 = 0
-  let a_fall_2 = 1
-  let a_rise_1 = 0
-  let a_rise_2 = 1
-  let b_rise_1 = 0
-  let b_rise_2 = 1
-  let b_fall_1 = 0
-  let b_fall_2 = 1
+
+  * A failed meas keeps the last bit's value, so every crossing and time constant is deleted first: a
+  * crossing that is not found then leaves no vector, the let below it fails and no figure is printed.
+  unlet a_fall_1 a_fall_2 a_rise_1 a_rise_2 b_rise_1 b_rise_2 b_fall_1 b_fall_2
+  unlet tau_a_b tau_a_t tau_b_t tau_b_b tau_t tau_b
   meas tran a_fall_1 when v(s{$bit}a)=$&a_fall_1v fall=1 from=$&t1 to=$&t2
   meas tran a_fall_2 when v(s{$bit}a)=$&a_fall_2v fall=1 from=$&t1 to=$&t2
   meas tran a_rise_1 when v(s{$bit}a)=$&a_rise_1v rise=1 from=$&t2 to=$&t3

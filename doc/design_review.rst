@@ -37,7 +37,7 @@ made them, and a finding whose test is not built yet says so.
      - 1.8 V switches at 0.9 V had no gate drive at ss_m20
      - high
      - no VCM switches on bits 256 .. 2; TOP reset is a 5 V nfet on VDDH; VREFT switches are lvt pfets; no DAC switch narrower than 1 um
-     - ``switch_ron`` bench at tt, ss_m20, ss_85 (Ron, and tau of bits 256 to 16 on the extracted DAC); ``channel`` bench for S_SAMP and S_CH at all five corners; ``first_settle`` bench for TOP against VREFM when the reset opens
+     - ``switch_ron`` bench at tt, ss_m20, ss_85 (Ron, and tau of bits 256 to 16 on the extracted DAC), whose time constants the project rows ``switch_tau_t`` and ``switch_tau_b`` hold to 2.5 ns at ss_m20 and ss_85 in the sign-off; ``channel`` bench for S_SAMP and S_CH at all five corners; ``first_settle`` bench for TOP against VREFM when the reset opens
      - time constants on the extracted DAC with TOP held, each half with its capacitance to TOP, the substrate and the other plates: bits 256 to 16 at most 2.17 ns at ss_85 and 1.88 ns at ss_m20 against 2.5 ns, after bits 256 to 32 were widened (bit 256 2.64 ns and bits 128 to 32 up to 3.46 ns at ss_85 before, review of the finished converter below); reset 138 Ohm against 400; TOP within 0.0105 mV of VREFM when the reset opens (ss_85) against 0.15 mV on the extracted DAC and Cs (0.132 mV on the circuit of commit 08125bf, with Cs a schematic, whose cause was not pinned down); S_SAMP at most 1.71 kOhm against 2 kOhm, S_CH at most 538 Ohm (share tau at most 1.20 ns against 1.5 ns)
    * - DR-5
      - raw error 20 to 29 LSB against the function rows' 16 LSB: Cs parasitics and cap corners
