@@ -65,3 +65,48 @@ def test_offset_ramp_of_the_model_run_fits_the_offset_bench(tmp_path):
     text = blocks.deck(blocks.BENCHES / "cmp_offset.sp", header, "/cells.spice", blocks.OFFSET_RAMP)
     assert "PWL(0 0.897 93.333n 0.897 1343.333n 0.903 2593.333n 0.897)" in text
     assert "tran 0.5n 2606.667n" in text and "from=1353.333n" in text
+
+
+GOOD_LOG = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+top_reset_v = -0.0053843
+Note: Simulation executed from .control section
+"""
+
+
+def test_a_clean_log_passes():
+    assert blocks.log_faults(GOOD_LOG) == []
+
+
+@pytest.mark.parametrize("stepping", [
+    "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+    "Note: Starting source stepping\nNote: Source stepping completed\n",
+    "Note: Starting source stepping\nWarning: source stepping failed\n"
+    "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n",
+])
+def test_a_stepping_failure_that_the_other_method_recovers_passes(stepping):
+    assert blocks.log_faults(stepping + GOOD_LOG.split("\n", 2)[2]) == []
+
+
+def test_the_transient_operating_point_fails():
+    log = ("Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
+           "Note: Transient op finished successfully\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+           "top_reset_v = -0.0051\n")
+    assert blocks.log_faults(log)
+
+
+def test_a_last_stepping_method_that_failed_fails():
+    log = "Note: Starting source stepping\nWarning: source stepping failed\n" + GOOD_LOG.split("\n", 2)[2]
+    assert blocks.log_faults(log)
+
+
+@pytest.mark.parametrize("log", ["", "\x00\x17garbled\nno figures here\n", "top_reset_v = -0.0053843\n"])
+def test_an_empty_or_garbled_log_fails(log):
+    assert blocks.log_faults(log)
+
+
+def test_errors_failed_measures_and_an_exit_status_fail():
+    assert blocks.log_faults(GOOD_LOG + "Error: measure  top_held  when(WHEN) : out of interval\n")
+    assert blocks.log_faults(GOOD_LOG + " meas tran top_held find v(xa.top) at=145n failed!\n")
+    assert blocks.log_faults(GOOD_LOG, returncode=1)

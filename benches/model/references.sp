@@ -18,8 +18,7 @@ XREF vref14 m0 m1 m2 m3 m4 m0 m1 m2 m3 m4 padt padm padb vreft vrefb vrefmc ibt 
 
 * The muxes carry no DC current, so each code's reference is its tap plus the buffer's offset. The taps come
 * from one operating point, and the offsets from codes 0, 16 and 31, to be interpolated between.
-* ngspice's gmin stepping takes 5 s for each operating point here; source stepping finds the same one in 2 s
-.options klu gminsteps=0
+.options klu
 .control
 foreach trim 0 16 31
   alterparam code = $trim

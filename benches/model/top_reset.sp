@@ -24,9 +24,8 @@ RPIX pix 0 1k
 
 * TOP floats once its reset opens, so its level is the charge that the switch leaves, about 60 fC. At the
 * default chgtol (10 fC) that level scattered by 50 uV between time steps; at 0.1 fC it agrees with a 0.05 ns
-* step within 10 uV, at a 0.5 ns ceiling. Source stepping (gminsteps=0) finds the operating point in half the
-* time of gmin stepping.
-.options klu trtol=1 chgtol=1e-16 gminsteps=0
+* step within 10 uV, at a 0.5 ns ceiling.
+.options klu trtol=1 chgtol=1e-16
 .tran 0.5n 250n
 .control
 save v(xa.top) v(padm) v(xa.b8b) v(xa.vreft) v(xa.vrefb)

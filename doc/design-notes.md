@@ -165,6 +165,12 @@ Each entry is a failure met while building the converter: what was seen, why, an
 - Cause: not the pass. The pass deck of commit 615d82e, run beside today's on the same netlist, takes the same time points (18,252 and 5,334), iterations and time within 3 %. The work around it grew: three sets of block runs at each corner, the model's seeds twice at each corner, three passes in turn at each corner and three more in the stand-in. Some 20 simulations shared 8 cores, and a pass then cost up to 657 CPU seconds instead of 447.
 - Fix: the convert bench takes its trims from the model calibrated on its corner's block runs, so it runs two passes instead of three, and the stand-in is gone with the function rows met. The block runs take 62 s instead of 212 s at tt (a 1 ns step ceiling and 9 levels in the channel's run, source stepping for the operating points, a +-3 mV offset ramp). cmp_decision runs under a 50 ps step ceiling instead of 20 ps and cmp_offset ramps over +-5 mV instead of +-10 mV, which halves both without moving their figures. In the sign-off each bench run keeps at most two cores, so that the convert bench's pass at nominal trims runs beside its test pass, and signoff runs as many bench runs at once as there are cores. With one core a run, the passes ran in turn, and a clean-clone run took 1914 s and 181 CPU minutes; with two it took 1689 s and 179 CPU minutes (the run named in the README). Tried and dropped: `bypass=1` (31 % faster, wrong codes) and a 2 ns step ceiling in the passes (same codes, 2 % faster).
 
+## The block runs lost their operating point on two mismatch seeds
+
+- Symptom: `make mismatch` stopped at seeds 6 and 7, after both had finished their passes. The top_reset block run printed "source stepping failed", and ngspice fell back to a transient operating point, which the block runs refuse.
+- Cause: top_reset and references forced source stepping (`gminsteps=0`) to save time, so ngspice had no second method before its transient fallback.
+- Fix: both decks leave gmin stepping on, and ngspice tries gmin stepping and then source stepping. A block run's log is refused when it shows the transient fallback, when the last stepping method in it failed, when it shows no analysis, or on an error or a failed measure. A stepping method that failed and was followed by one that completed is accepted. At tt top_reset now finds every one of the eight seeds' operating points by gmin stepping, in 32 to 44 s, and references in 12 to 21 s, about 20 s more for the two than with source stepping.
+
 ## The convert bench calibrates on the model
 
 The sign-off's convert bench takes its trims from the model calibrated on its corner's block runs. The model's raw errors at nominal trims matched the circuit's pass at nominal trims within a quarter LSB at every corner in the CI run named in the README, and its trims were vrefm 13 or 14 and rcal 15 or 16. The circuit's own calibration (`make convert`, three passes on transistors) was run on the same circuit at tt, ss_85 and ff_85:
