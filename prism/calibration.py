@@ -1,6 +1,7 @@
 """Two-point trim calibration, shared by the circuit's convert bench and the model."""
 
 import dataclasses
+import math
 
 from .transfer import CAL_INPUTS_V, LSB_V, MeasurementError, ideal_code
 
@@ -39,22 +40,37 @@ def cal_errors(codes):
     return [mean - ideal_code(volt) for mean, volt in zip(mean_codes(codes), CAL_INPUTS_V)]
 
 
+def predicted_errors(trims, means, moved):
+    """Errors in LSB at the calibration inputs at the trims moved, from their mean codes at trims: vrefm moves every
+    code by -1 LSB a step, rcal turns the transfer about the pivot by RCAL_STEP a step."""
+    low, high = means
+    slope = (high - low) / (CAL_INPUTS_V[1] - CAL_INPUTS_V[0])
+    pivot_code = low + slope * (PIVOT_V - CAL_INPUTS_V[0])
+    new_slope = slope / (1.0 + (moved.rcal - trims.rcal) * RCAL_STEP)
+    shift = (moved.vrefm - trims.vrefm) * VREFM_STEP_LSB
+    return [pivot_code + new_slope * (volt - PIVOT_V) - shift - ideal_code(volt) for volt in CAL_INPUTS_V]
+
+
 def solve(trims, codes):
-    """Trims that put both calibration inputs on the ideal transfer, in closed form (not clamped)."""
-    low, high = mean_codes(codes)
+    """Trims that put both calibration inputs nearest the ideal transfer (not clamped).
+
+    The exact gain and offset fall between trim steps. Of the steps on either side of each, the pair whose larger
+    error at the two inputs is smallest is taken, and of equals the one nearest the trims given. Rounding the gain
+    on its own would flip rcal to and fro where the gain lies near half a step, and then vrefm with it."""
+    means = mean_codes(codes)
+    low, high = means
     slope = (high - low) / (CAL_INPUTS_V[1] - CAL_INPUTS_V[0])
     if slope <= 0:
         raise MeasurementError(f"the calibration codes do not rise with the input ({low:.2f}, {high:.2f})")
-    ideal_slope = 1.0 / LSB_V
-    steps_rcal = (slope / ideal_slope - 1.0) / RCAL_STEP
-    rcal = trims.rcal + round(steps_rcal)
-
-    # Predicted transfer after the gain step: it turns about the pivot
-    pivot_code = low + slope * (PIVOT_V - CAL_INPUTS_V[0])
-    new_slope = slope / (1.0 + (rcal - trims.rcal) * RCAL_STEP)
-    predicted = [pivot_code + new_slope * (volt - PIVOT_V) for volt in CAL_INPUTS_V]
-    offset = sum(code - ideal_code(volt) for code, volt in zip(predicted, CAL_INPUTS_V)) / len(CAL_INPUTS_V)
-    vrefm = trims.vrefm + round(offset / VREFM_STEP_LSB)
+    steps_rcal = (slope * LSB_V - 1.0) / RCAL_STEP
+    candidates = []
+    for rcal in {trims.rcal + math.floor(steps_rcal), trims.rcal + math.ceil(steps_rcal)}:
+        offset = sum(predicted_errors(trims, means, Trims(trims.vrefm, rcal))) / len(CAL_INPUTS_V)
+        for vrefm in {trims.vrefm + math.floor(offset), trims.vrefm + math.ceil(offset)}:
+            moved = Trims(vrefm, rcal)
+            worst = max(abs(error) for error in predicted_errors(trims, means, moved))
+            candidates.append((round(worst, 9), abs(vrefm - trims.vrefm) + abs(rcal - trims.rcal), vrefm, rcal))
+    _, _, vrefm, rcal = min(candidates)
     return Trims(vrefm, rcal)
 
 
@@ -65,8 +81,9 @@ def one_step(current, wanted):
     return Trims(toward(current.vrefm, wanted.vrefm), toward(current.rcal, wanted.rcal))
 
 
-def calibrate(convert, start=None):
-    """convert(inputs, trims) -> codes. Returns (trims, record) after one solve and one correction step.
+def calibrate(convert, start=None, correct=None):
+    """convert(inputs, trims) -> codes. Returns (trims, record) after one solve and one correction step, whose pass
+    runs on correct(inputs, trims) where it is given and on convert otherwise.
 
     record holds the codes of each pass and the raw errors at the starting trims."""
     start = start or Trims()
@@ -74,7 +91,7 @@ def calibrate(convert, start=None):
     first = list(convert(inputs, start))
     raw = cal_errors(first)
     trims = solve(start, first).clamped()
-    second = list(convert(inputs, trims))
+    second = list((correct or convert)(inputs, trims))
     final = one_step(trims, solve(trims, second)).clamped()
     record = {"start": start, "raw_errors_lsb": raw, "first_codes": first, "second_codes": second,
               "solved": trims, "second_errors_lsb": cal_errors(second)}

@@ -45,6 +45,28 @@ def model_convert(blocks):
     return convert
 
 
+def converted(codes, trims):
+    """convert(levels, trims) for calibrate() that gives the codes of the calibration pass already run at trims."""
+    def convert(levels, asked):
+        if asked != trims or list(levels) != dithered_inputs():
+            raise MeasurementError(f"the pass at vrefm {trims.vrefm} rcal {trims.rcal} was run, not at {asked}")
+        return list(codes)
+    return convert
+
+
+def model_moved(blocks, codes, trims):
+    """convert(levels, trims) for calibrate()'s correction step: the circuit's codes of its calibration pass at
+    trims, each moved by as much as the model's code (noise off) moves from those trims to the ones asked."""
+    model = model_convert(blocks)
+    base = model(dithered_inputs(), trims)
+
+    def convert(levels, asked):
+        if list(levels) != dithered_inputs():
+            raise MeasurementError("the correction step converts the calibration inputs")
+        return [code + after - before for code, after, before in zip(codes, model(levels, asked), base)]
+    return convert
+
+
 def raw_figures(errors):
     """Offset, gain and the larger |error| at the two calibration inputs, from their mean errors in LSB."""
     if len(errors) != 2 or not all(isinstance(e, (int, float)) and math.isfinite(e) for e in errors):
@@ -93,27 +115,35 @@ def both(first, second, side_by_side):
 
 
 def on_model_trims(passes, measure, side_by_side):
-    """Sign-off: the pass at nominal trims, and the block runs, the model's calibration and the test pass at its trims."""
+    """Sign-off: the pass at nominal trims beside the block runs, the first solve from that pass and its correction
+    step on the model, then the test pass at the final trims.
+
+    The correction step is free on the model, and it is there to catch trims that do not act as the solve assumes,
+    which the model carries from the block runs (every trim code's references, the pads' droop at the new codes).
+    The model's own offset can lie a quarter LSB from the circuit's, enough to tip vrefm, so the step takes only
+    the model's change between the two trims, added to the circuit's own codes."""
     def nominal():
         return passes.convert(dithered_inputs(), Trims(), "nominal")
 
-    def calibrated():
-        blocks = measure()
-        trims, record = calibrate(model_convert(blocks), Trims())
-        print(f"model calibration: raw errors {', '.join(f'{e:+.2f}' for e in record['raw_errors_lsb'])} LSB, "
-              f"trims vrefm {trims.vrefm} rcal {trims.rcal}", flush=True)
-        return blocks, trims, record["solved"], passes.convert(TEST_INPUTS_V, trims, "test")
-
-    nominal_codes, (blocks, trims, solved, codes) = both(nominal, calibrated, side_by_side)
+    nominal_codes, blocks = both(nominal, measure, side_by_side)
+    start = Trims()
+    trims, record = calibrate(converted(nominal_codes, start), start, model_moved(blocks, nominal_codes, start))
     first = report_raw(nominal_codes)
+    second = ", ".join(f"{error:+.2f}" for error in record["second_errors_lsb"])
+    print(f"correction step on the model's change from nominal trims: errors {second} LSB at vrefm {first.vrefm} "
+          f"rcal {first.rcal}, trims vrefm {trims.vrefm} rcal {trims.rcal}", flush=True)
     print(f"vrefm_trim = {trims.vrefm}")
     print(f"rcal_trim = {trims.rcal}")
 
-    # The circuit's own calibration would take a second pass from its first solve; compare like with like
+    # The model's own calibration, beside the circuit's, watches the model's agreement
+    own, own_record = calibrate(model_convert(blocks), start)
+    solved = own_record["solved"]
     same = "the same" if first == solved else "different"
-    print(f"first solve at nominal trims: model vrefm {solved.vrefm} rcal {solved.rcal}, "
-          f"circuit vrefm {first.vrefm} rcal {first.rcal} ({same}); model after its correction step: "
-          f"vrefm {trims.vrefm} rcal {trims.rcal}")
+    print(f"first solve at nominal trims: model vrefm {solved.vrefm} rcal {solved.rcal}, circuit vrefm {first.vrefm} "
+          f"rcal {first.rcal} ({same}); the model's own calibration: raw errors "
+          f"{', '.join(f'{e:+.2f}' for e in own_record['raw_errors_lsb'])} LSB, trims vrefm {own.vrefm} rcal {own.rcal}")
+
+    codes = passes.convert(TEST_INPUTS_V, trims, "test")
     report_test(codes)
     report_model(blocks, trims, codes)
 
@@ -133,9 +163,9 @@ def on_circuit_trims(passes, measure, side_by_side):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Without an option the trims come from the model, calibrated on "
-                                     "this corner's block runs.")
-    parser.add_argument("--circuit", action="store_true", help="calibrate on the circuit rather than on the model")
+    parser = argparse.ArgumentParser(description="Without an option the first solve comes from the circuit's pass at "
+                                     "nominal trims and its correction step from the model on this corner's block runs.")
+    parser.add_argument("--circuit", action="store_true", help="calibrate on the circuit alone, three passes in turn")
     args = parser.parse_args()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -144,7 +174,7 @@ def main():
     def measure():
         return block_runs.measure(folder, header, netlist, float(os.environ["SIGNOFF_TEMP"]), workers=1)
 
-    # Two cores let the passes run beside the block runs; PRISM_BENCH_CORES=1 runs everything in turn
+    # Two cores let a pass run beside the block runs; PRISM_BENCH_CORES=1 runs everything in turn
     side_by_side = (block_runs.bench_cores() or 2) >= 2
     if args.circuit:
         on_circuit_trims(passes, measure, side_by_side)

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from prism.calibration import RCAL_STEP, Trims, cal_errors, calibrate, dithered_inputs, mean_codes, one_step, solve
+from prism.calibration import (RCAL_STEP, Trims, cal_errors, calibrate, dithered_inputs, mean_codes, one_step,
+                               predicted_errors, solve)
 from prism.transfer import LSB_V, MeasurementError, ideal_code
 
 
@@ -77,3 +78,56 @@ def test_garbled_calibration_codes_fail():
         mean_codes([62, 62, 62])
     with pytest.raises(MeasurementError):
         solve(Trims(), [962, 62] * 4)
+
+
+def codes_of(low, high):
+    """Eight calibration codes, alternating, whose means are those of low and high (lists of four codes)."""
+    return [code for pair in zip(low, high) for code in pair]
+
+
+# The model at ff_85 (block runs of commit ce2b93d): nominal trims read -4.00 and -2.75 LSB, a gain of +0.56 rcal
+# steps; at vrefm 12 rcal 17 it read +0.50 and -0.75 LSB, -0.56 steps; at vrefm 13 rcal 16, -1.00 and 0.00 LSB.
+FF_85 = {(16, 16): codes_of([58, 58, 58, 58], [959, 959, 959, 960]),
+         (12, 17): codes_of([62, 62, 63, 63], [961, 961, 961, 962]),
+         (13, 16): codes_of([61, 61, 61, 61], [962, 962, 962, 962])}
+
+
+def test_predicted_errors_of_a_move_of_both_trims():
+    errors = predicted_errors(Trims(), mean_codes(FF_85[(16, 16)]), Trims(12, 17))
+    assert errors == pytest.approx([0.437, -0.560], abs=0.001)
+
+
+def test_predicted_errors_at_the_same_trims_are_the_measured_ones():
+    codes = FF_85[(12, 17)]
+    assert predicted_errors(Trims(12, 17), mean_codes(codes), Trims(12, 17)) == pytest.approx(cal_errors(codes))
+
+
+def test_solve_keeps_trims_whose_errors_no_neighbour_beats():
+    # Rounding the gain alone took rcal back to 16 and vrefm to 13, where the larger error is 0.94 LSB, not 0.75
+    assert cal_errors(FF_85[(12, 17)]) == pytest.approx([0.5, -0.75])
+    assert solve(Trims(12, 17), FF_85[(12, 17)]) == Trims(12, 17)
+
+
+def test_a_gain_near_half_a_step_does_not_flip_rcal_in_the_correction_step():
+    trims, record = calibrate(lambda volts, trims: FF_85[(trims.vrefm, trims.rcal)])
+    assert record["solved"] == Trims(12, 17)
+    assert trims == Trims(12, 17)
+
+
+def test_of_two_equal_pairs_the_trims_given_are_kept():
+    # half an LSB high at both inputs: vrefm one up would leave half an LSB low
+    codes = codes_of([62, 62, 63, 63], [962, 962, 963, 963])
+    assert solve(Trims(12, 17), codes) == Trims(12, 17)
+
+
+def test_the_correction_step_runs_on_the_converter_given_for_it():
+    seen = []
+
+    def correct(volts, trims):
+        seen.append(trims)
+        return FF_85[(12, 17)]
+
+    trims, record = calibrate(lambda volts, trims: FF_85[(16, 16)], Trims(), correct)
+    assert seen == [Trims(12, 17)]
+    assert record["second_codes"] == FF_85[(12, 17)]
+    assert trims == Trims(12, 17)

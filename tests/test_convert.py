@@ -5,7 +5,7 @@ import pytest
 from prism.blocks import BlockParameters, bench_cores
 from prism.calibration import Trims, dithered_inputs
 from prism.circuit import SimulationError
-from prism.convert import both, model_convert, raw_figures
+from prism.convert import both, converted, model_convert, model_moved, raw_figures
 from prism.transfer import MeasurementError
 
 
@@ -79,3 +79,31 @@ def test_bench_cores_refuses_a_garbled_count(monkeypatch, value):
     monkeypatch.setenv("PRISM_BENCH_CORES", value)
     with pytest.raises(SimulationError):
         bench_cores()
+
+
+def test_converted_gives_the_pass_already_run_and_refuses_any_other():
+    codes = [58, 959] * 4
+    convert = converted(codes, Trims())
+    assert convert(dithered_inputs(), Trims()) == codes
+    with pytest.raises(MeasurementError):
+        convert(dithered_inputs(), Trims(12, 17))
+    with pytest.raises(MeasurementError):
+        convert(dithered_inputs()[::-1], Trims())
+
+
+def test_model_moved_adds_the_models_change_to_the_circuits_codes(monkeypatch):
+    class Model:
+        """Each vrefm step down raises every code by one; each rcal step up lowers the 3.8 V codes by two."""
+        def __init__(self, blocks, vrefm, rcal):
+            self.vrefm, self.rcal = vrefm, rcal
+
+        def convert(self, levels):
+            return [round(v * 250) + 12 + 16 - self.vrefm - 2 * (self.rcal - 16) * (v > 2) for v in levels]
+
+    monkeypatch.setattr("prism.convert.Converter", Model)
+    circuit = [58, 959] * 4
+    moved = model_moved(object.__new__(BlockParameters), circuit, Trims())
+    assert moved(dithered_inputs(), Trims(12, 17)) == [62, 961] * 4
+    assert moved(dithered_inputs(), Trims()) == circuit
+    with pytest.raises(MeasurementError):
+        moved([0.2, 3.8], Trims())
