@@ -8,7 +8,7 @@ RTL := rtl/prism_sar.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERT_LOG = build/convert/spec/convert_circuit/$(1)/command.log
 
-.PHONY: all build deps test unit signoff typical convert calibrate model layout plots review mismatch clean
+.PHONY: all build deps test unit signoff typical convert calibrate model layout plots review mismatch hold crosstalk clean
 
 all: build
 
@@ -112,6 +112,19 @@ mismatch: build
 	    grep -q "^transfer_error_lsb" $$log || { echo "make mismatch: seed $$seed did not finish ($$log)" >&2; exit 1; }; \
 	    printf "seed %s: " $$seed; \
 	    grep -E "^(vrefm_trim|rcal_trim|raw_error_lsb|code_span|transfer_error_lsb) =" $$log | tr '\n' ' '; echo; \
+	done
+
+# COLUMN SWEEPS, OUTSIDE CI: ROWS IN ROW SCAN AT NOMINAL TRIMS, ONE RUN A CORNER; LOGS UNDER build/column
+# hold: channel 15 at 0.05 V and at 3.95 V, its pixel stepped by 4.0 V after the sample
+# crosstalk: mid-scale channels between neighbours at 0.05 V and 3.95 V in turn, against a flat row
+COLUMN_CORNERS ?= ss_85,ff_85
+
+hold crosstalk: build
+	signoff sim review/column.toml $@ --corner $(COLUMN_CORNERS) -j 2 --out build/column/$@ 2>&1 | tee build/column_$@.log
+	@for corner in $$(echo $(COLUMN_CORNERS) | tr , ' '); do \
+	    log=build/column/$@/spec/$@/$$corner/command.log; \
+	    [ -s $$log ] || { echo "make $@: no log at $$corner ($$log)" >&2; exit 1; }; \
+	    echo "== $@ at $$corner"; grep -E "^(channel 15|mid-scale|flat row|alternating row|hold_|crosstalk_)" $$log; \
 	done
 
 # CROSSED CORNERS, OUTSIDE CI: EACH BLOCK'S SHORTEST BENCH AT THE CROSSINGS OF review/crossed.toml

@@ -100,10 +100,20 @@ def logic_delays(process):
     return [f"+tco_{name}={ns:.3f}" for name, ns in CLOCK_TO_OUTPUT_NS[library].items()]
 
 
-def deck(header, netlist, levels, vrefm, rcal, vvp, title="convert", extra_save=(), row=None, pads=None, process=None):
+def row_source(channel, level, stepped=None):
+    """A held pixel of the row; stepped, it moves one clock after the row's sample at edge 1 of frame 1."""
+    if stepped is None:
+        return f"VPIX{channel} pixsrc{channel} 0 {level:.6f}"
+    step = FIRST_EDGE + FRAME + 2 * T_CLK
+    return f"VPIX{channel} pixsrc{channel} 0 pwl(0 {level:.6f} {step:.6e} {level:.6f} {step + 1e-9:.6e} {stepped:.6f})"
+
+
+def deck(header, netlist, levels, vrefm, rcal, vvp, title="convert", extra_save=(), row=None, pads=None, process=None,
+         probes=(), steps=None):
     """levels: channel 0's input in each frame of single mode. row: the 16 inputs of one row in row scan, in which
     the first frame converts channel 0's reset sample and frames 1 .. 16 convert channels 0 .. 15. pads: the pads'
-    capacitor voltages (VREFT, VREFM, VREFB) to start from."""
+    capacitor voltages (VREFT, VREFM, VREFB) to start from. probes: nodes written to probes.txt. steps: the level
+    that a row's channel moves to after its sample, by channel."""
     process = process or os.environ.get("SIGNOFF_PROCESS")
     if row is not None and len(row) != CHANNELS:
         raise SimulationError(f"a row holds {CHANNELS} inputs, not {len(row)}")
@@ -112,7 +122,7 @@ def deck(header, netlist, levels, vrefm, rcal, vvp, title="convert", extra_save=
     pins = " ".join([f"pix{k}" for k in range(CHANNELS)] + ["clk"] + [f"l_{n}" for n in LOGIC_TO_ANALOG] + ["cmp vref14"]
                     + [f"trim_m{b}" for b in range(5)] + [f"trim_r{b}" for b in range(5)] + ["padt padm padb vdd vddh 0"])
     if row is not None:
-        pixels = [f"VPIX{k} pixsrc{k} 0 {level:.6f}" for k, level in enumerate(row)]
+        pixels = [row_source(k, level, (steps or {}).get(k)) for k, level in enumerate(row)]
     else:
         pixels = [pix_source(levels)] + [f"VPIX{k} pixsrc{k} 0 {PARK_V:.6f}" for k in range(1, CHANNELS)]
     initial = []
@@ -167,8 +177,10 @@ def deck(header, netlist, levels, vrefm, rcal, vvp, title="convert", extra_save=
         ".options klu trtol=1",
         f".tran 1n {stop:.6e}",
         ".control",
-        "save " + " ".join(f"v(l_{name})" for name in READ_BACK) + " v(capt) v(capm) v(capb) " + " ".join(extra_save),
+        "save " + " ".join(f"v(l_{name})" for name in READ_BACK) + " v(capt) v(capm) v(capb) "
+        + " ".join([*extra_save, *(f"v({node})" for node in probes)]),
         "run",
+        *([f"wrdata probes.txt {' '.join(f'v({node})' for node in probes)}"] if probes else []),
         "wrdata codes.txt " + " ".join(f"v(l_{name})" for name in READ_BACK),
         "wrdata pads.txt v(capt) v(capm) v(capb)",
         ".endc",
@@ -202,6 +214,22 @@ def read_codes(path, count, vdd, channels=None):
             raise SimulationError(f"frame {len(codes)} belongs to channel {channel}, not {channels[len(codes)]}")
         codes.append(code)
     return codes
+
+
+def probe_at(path, times, probe=0):
+    """A probe's value at each time, interpolated in the rows that probes.txt holds (time and value, a pair a probe)."""
+    rows = [[float(w) for w in line.split()] for line in pathlib.Path(path).read_text().split("\n") if line.strip()]
+    if len(rows) < 2 or any(len(row) < 2 * probe + 2 for row in rows):
+        raise SimulationError(f"{path} holds no data of probe {probe}")
+    rows = [[row[2 * probe], row[2 * probe + 1]] for row in rows]
+    values = []
+    for when in times:
+        index = next((i for i, row in enumerate(rows) if row[0] >= when), None)
+        if index is None or index == 0:
+            raise SimulationError(f"{path} does not cover {when * 1e9:.1f} ns")
+        (t0, v0), (t1, v1) = rows[index - 1][:2], rows[index][:2]
+        values.append(v0 + (v1 - v0) * (when - t0) / (t1 - t0))
+    return values
 
 
 def read_pads(path):

@@ -13,9 +13,18 @@ from . import blocks as block_runs
 from . import circuit
 from .calibration import Trims, cal_errors, calibrate, dithered_inputs, solve
 from .model import Converter
-from .transfer import TEST_INPUTS_V, MeasurementError, code_span, errors_lsb, transfer_error_lsb
+from .transfer import TEST_INPUTS_V, MeasurementError, code_span, errors_lsb, ideal_code, transfer_error_lsb
 
 CAL_SPAN_CODES = 900          # 0.2 V to 3.8 V
+
+# ROW PASS
+# Test input i sits on channel i, near the DAC, and on channel 15 - i, toward the line's far end, which is held
+# longer. The row's first frame converts channel 0's reset sample and is not read.
+NEAR = tuple(range(len(TEST_INPUTS_V)))
+FAR = tuple(circuit.CHANNELS - 1 - i for i in NEAR)
+HOLD_CHANNEL = 15
+HOLD_NODE = "xa.xch15.cs"
+HOLD_US = 7.5                 # channel 15 holds from edge 1 of row frame 0 to edge 1 of frame 15
 
 
 class Passes:
@@ -24,6 +33,7 @@ class Passes:
     def __init__(self, folder, header, netlist, vdd):
         self.folder, self.header, self.netlist, self.vdd = pathlib.Path(folder), header, netlist, vdd
         self.count = 0
+        self.pads = None          # the pads' capacitor voltages at the end of the last pass
 
     def convert(self, levels, trims, name=None):
         self.count += 1
@@ -33,9 +43,45 @@ class Passes:
         vvp = circuit.build_logic(folder)
         text = circuit.deck(self.header, self.netlist, list(levels), trims.vrefm, trims.rcal, vvp, title=f"convert {name}")
         circuit.run(folder, text, name, self.netlist)
-        codes = circuit.read_codes(folder / "codes.txt", len(levels), self.vdd)
+        codes = circuit.read_codes(folder / "codes.txt", len(levels), self.vdd, [0] * len(levels))
         print(f"{name}: vrefm {trims.vrefm} rcal {trims.rcal} codes {codes}", flush=True)
+        self.pads = circuit.read_pads(folder / "pads.txt")
         return codes
+
+    def row(self, trims, pads, name="row"):
+        """One row in row scan from the pads' state given: the codes of channels 0 .. 15 and channel 15's hold droop."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        vvp = circuit.build_logic(folder)
+        text = circuit.deck(self.header, self.netlist, [], trims.vrefm, trims.rcal, vvp, title=f"convert {name}",
+                            row=row_levels(), pads=pads, probes=[HOLD_NODE])
+        circuit.run(folder, text, name, self.netlist)
+        channels = list(range(circuit.CHANNELS))
+        codes = circuit.read_codes(folder / "codes.txt", circuit.CHANNELS + 1, self.vdd, [0] + channels)[1:]
+        print(f"{name}: vrefm {trims.vrefm} rcal {trims.rcal} codes of channels 0 .. 15 {codes}", flush=True)
+        return codes, hold_droop_mv(circuit.probe_at(folder / "probes.txt", hold_times()))
+
+
+def row_levels():
+    levels = [None] * circuit.CHANNELS
+    for volt, near, far in zip(TEST_INPUTS_V, NEAR, FAR):
+        levels[near] = levels[far] = volt
+    return levels
+
+
+def hold_times():
+    """Just before edge 1 of row frames 1 and 15 (frames 2 and 16 of the pass), when the line and TOP sit at VREFM
+    with the preset in, so that S_CH's coupling to the line is the same at both reads."""
+    edge = [circuit.FIRST_EDGE + frame * circuit.FRAME + circuit.T_CLK - 0.5e-9 for frame in (2, 16)]
+    return edge
+
+
+def hold_droop_mv(values):
+    """The CS node's move between the two reads of hold_times(), stretched linearly to the whole hold."""
+    if len(values) != 2 or not all(isinstance(v, float) and math.isfinite(v) for v in values):
+        raise MeasurementError(f"expected the CS node at two times, got {values!r}")
+    start, end = hold_times()
+    return abs(values[1] - values[0]) * 1e3 * HOLD_US * 1e-6 / (end - start)
 
 
 def model_convert(blocks):
@@ -94,6 +140,30 @@ def report_test(codes):
     print(f"transfer_error_lsb = {transfer_error_lsb(TEST_INPUTS_V, codes):.3f}")
 
 
+def channel_match(codes):
+    """Largest code difference between the near and the far channel of each test input."""
+    if len(codes) != circuit.CHANNELS:
+        raise MeasurementError(f"expected the codes of {circuit.CHANNELS} channels, got {len(codes)}")
+    return max(abs(codes[near] - codes[far]) for near, far in zip(NEAR, FAR))
+
+
+def report_row(codes, droop_mv):
+    volts = list(TEST_INPUTS_V) * 2
+    taken = [codes[k] for k in NEAR] + [codes[k] for k in FAR]
+    for channel in sorted(NEAR + FAR):
+        volt = TEST_INPUTS_V[NEAR.index(channel) if channel in NEAR else FAR.index(channel)]
+        print(f"channel {channel:2d}, input {volt:.3f} V: code {codes[channel]}, "
+              f"error {codes[channel] - ideal_code(volt):+.2f} LSB")
+    for code, error in zip(taken, errors_lsb(volts, taken)):
+        print(f"code = {code}")
+        print(f"error_lsb = {error:.3f}")
+    print(f"code_span = {code_span(volts, taken):.2f}")
+    print(f"transfer_error_lsb = {transfer_error_lsb(volts, taken):.3f}")
+    print(f"channel_match_codes = {channel_match(codes)}")
+    print(f"hold droop of channel {HOLD_CHANNEL}, from {HOLD_NODE}: {droop_mv:.4f} mV over {HOLD_US} us")
+    print(f"hold_droop_mv = {droop_mv:.4f}")
+
+
 def report_model(blocks, trims, codes):
     """The model at the circuit's trims against the transistors' codes of the test pass."""
     model_codes = [int(code) for code in Converter(blocks, trims.vrefm, trims.rcal).convert(np.array(TEST_INPUTS_V))]
@@ -143,9 +213,13 @@ def on_model_trims(passes, measure, side_by_side):
           f"rcal {first.rcal} ({same}); the model's own calibration: raw errors "
           f"{', '.join(f'{e:+.2f}' for e in own_record['raw_errors_lsb'])} LSB, trims vrefm {own.vrefm} rcal {own.rcal}")
 
-    codes = passes.convert(TEST_INPUTS_V, trims, "test")
-    report_test(codes)
-    report_model(blocks, trims, codes)
+    # The row starts from the pads' state at the end of the nominal pass: the converter runs a frame every
+    # 500 ns whether its codes are read or not, so the rails' load never stops while CLK runs
+    print("pads at the row's start: " + ", ".join(f"{name} {volts:.5f} V" for name, volts in
+                                                    zip(("VREFT", "VREFM", "VREFB"), passes.pads)))
+    codes, droop = passes.row(trims, passes.pads)
+    report_row(codes, droop)
+    report_model(blocks, trims, [codes[k] for k in NEAR])
 
 
 def on_circuit_trims(passes, measure, side_by_side):

@@ -1,0 +1,103 @@
+"""Column sweeps outside the sign-off: channel 15's hold with its pixel stepped, and crosstalk between neighbours."""
+
+import argparse
+import os
+import pathlib
+import sys
+
+from . import circuit
+from .convert import HOLD_NODE, HOLD_US, hold_times, row_levels
+from .transfer import MeasurementError, ideal_code
+
+STEP_V = 4.0
+HOLD_LEVELS_V = (0.05, 3.95)
+MID_V = 2.000
+NEIGHBOURS_V = (0.05, 3.95)
+TOP_LSB_MV = 0.60             # one LSB at the comparator with Cp at its budget
+
+
+def row_run(folder, name, levels, steps=None, probes=()):
+    """One row at nominal trims; the codes of channels 0 .. 15 and the probes' file."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = pathlib.Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = circuit.build_logic(folder)
+    text = circuit.deck(header, netlist, [], 16, 16, vvp, title=f"column {name}", row=levels, steps=steps,
+                        probes=probes)
+    circuit.run(folder, text, name, netlist)
+    channels = list(range(circuit.CHANNELS))
+    codes = circuit.read_codes(folder / "codes.txt", circuit.CHANNELS + 1, float(os.environ["SIGNOFF_VDD"]),
+                               [0] + channels)[1:]
+    return codes, folder / "probes.txt"
+
+
+def sample_time():
+    """Thirty nanoseconds after edge 1 of row frame 0: S_SAMP is open and the pixel has not moved yet."""
+    return circuit.FIRST_EDGE + circuit.FRAME + circuit.T_CLK + 30e-9
+
+
+def hold(folder):
+    """Channel 15 at each of HOLD_LEVELS_V, its pixel stepped by STEP_V toward the other end after the sample."""
+    for level in HOLD_LEVELS_V:
+        stepped = level + STEP_V if level < 2.0 else level - STEP_V
+        levels = row_levels()
+        levels[15] = level
+        codes, probes = row_run(folder, f"hold_{level:.2f}", levels, {15: stepped}, [HOLD_NODE])
+        early, start, end = circuit.probe_at(probes, [sample_time(), *hold_times()])
+        whole = (end - early) * 1e3
+        leak = (end - start) * 1e3 * HOLD_US * 1e-6 / (hold_times()[1] - hold_times()[0])
+        print(f"channel 15 at {level:.2f} V, PIX stepped to {stepped:.2f} V: code {codes[15]} "
+              f"(ideal {ideal_code(level):.1f}), CS node moved {whole:+.4f} mV from 30 ns after its sample to edge 1 "
+              f"of frame 15, leakage {leak:+.4f} mV over {HOLD_US} us")
+        print(f"hold_move_{'low' if level < 2.0 else 'high'}_mv = {abs(whole):.4f}")
+        print(f"hold_leak_{'low' if level < 2.0 else 'high'}_mv = {abs(leak):.4f}")
+
+
+def crosstalk(folder):
+    """Odd channels at mid-scale between even ones at the two ends in turn, against a row at mid-scale throughout.
+
+    TOP is read against VREFM just before edge 1 of every frame, when the reset has opened and the preset is in:
+    what it keeps there from the frame before passes into the conversion."""
+    pattern = [NEIGHBOURS_V[(k // 2) % 2] if k % 2 == 0 else MID_V for k in range(circuit.CHANNELS)]
+    times = [circuit.FIRST_EDGE + frame * circuit.FRAME + circuit.T_CLK - 0.5e-9 for frame in range(1, circuit.CHANNELS + 1)]
+    nodes = ["xa.top", "xa.vrefmc"]
+    results = {}
+    for name, levels in (("alternating", pattern), ("flat", [MID_V] * circuit.CHANNELS)):
+        codes, probes = row_run(folder, f"crosstalk_{name}", levels, probes=nodes)
+        top = circuit.probe_at(probes, times)
+        vrefm = circuit.probe_at(probes, times, probe=1)
+        residue = [(t - m) * 1e3 for t, m in zip(top, vrefm)]
+        results[name] = (codes, residue)
+        print(f"{name} row: inputs {', '.join(f'{v:.2f}' for v in levels)} V")
+        print(f"{name} row: codes {codes}")
+        print(f"{name} row: TOP - VREFM before edge 1, mV: {', '.join(f'{r:+.4f}' for r in residue)}")
+
+    codes, residue = results["alternating"]
+    flat_codes, flat_residue = results["flat"]
+    mids = [k for k in range(1, circuit.CHANNELS) if pattern[k] == MID_V]
+    if not mids:
+        raise MeasurementError("no mid-scale channel in the row")
+    after_low = [k for k in mids if pattern[k - 1] == NEIGHBOURS_V[0]]
+    after_high = [k for k in mids if pattern[k - 1] == NEIGHBOURS_V[1]]
+    spread = max(codes[k] for k in mids) - min(codes[k] for k in mids)
+    shift = max(abs(codes[k] - flat_codes[k]) for k in mids)
+    moved = max(abs(residue[k] - flat_residue[k]) for k in mids)
+    print(f"mid-scale channels after {NEIGHBOURS_V[0]} V: codes {[codes[k] for k in after_low]}, "
+          f"after {NEIGHBOURS_V[1]} V: codes {[codes[k] for k in after_high]}, flat row {[flat_codes[k] for k in mids]}")
+    print(f"crosstalk_code_spread = {spread}")
+    print(f"crosstalk_code_shift = {shift}")
+    print(f"crosstalk_residue_mv = {moved:.4f}")
+    print(f"crosstalk_residue_lsb = {moved / TOP_LSB_MV:.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("sweep", choices=["hold", "crosstalk"])
+    args = parser.parse_args()
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    {"hold": hold, "crosstalk": crosstalk}[args.sweep](folder)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
