@@ -1,9 +1,12 @@
-.subckt prism_line LINE TOP VOFF VDDH VSS
-* SHARED LINE OF 16 CHANNELS, ESTIMATED UNTIL DRAWN
-* LINE is the far channel's tap (the worst one); taps of the 15 others every 60 um of channel pitch,
-* then 200 um to the DAC's top plate. Metal 3, 1.0 um wide: 0.047 Ohm/sq, 0.15 fF/um (0.094 fF/um to
-* the substrate by the kit's Magic rules, the rest to neighbours and crossings).
-* One RC section per 60 um: 2.8 Ohm, 9 fF. VDDH is not used inside: the stubs are nfets, as S_CH.
+.subckt prism_line LINE TOP
++ PIX0 PIX1 PIX2 PIX3 PIX4 PIX5 PIX6 PIX7 PIX8 PIX9 PIX10 PIX11 PIX12 PIX13 PIX14
++ SAMP_I0 SAMP_I1 SAMP_I2 SAMP_I3 SAMP_I4 SAMP_I5 SAMP_I6 SAMP_I7 SAMP_I8 SAMP_I9 SAMP_I10 SAMP_I11 SAMP_I12 SAMP_I13 SAMP_I14
++ CH_I0 CH_I1 CH_I2 CH_I3 CH_I4 CH_I5 CH_I6 CH_I7 CH_I8 CH_I9 CH_I10 CH_I11 CH_I12 CH_I13 CH_I14 VDD VDDH VSS
+* SHARED LINE, ESTIMATED UNTIL DRAWN
+* LINE is channel 15's tap at the far end (the worst one); the taps of channels 14 .. 0 follow every
+* 60 um of channel pitch, then 200 um to the DAC's top plate. Metal 3, 1.0 um wide: 0.047 Ohm/sq,
+* 0.15 fF/um (0.094 fF/um to the substrate by the kit's Magic rules, the rest to neighbours and crossings).
+* One RC section per 60 um: 2.8 Ohm, 9 fF.
 R1 LINE t1 2.8 $ 60 um of met3
 C1 t1 VSS 9f $ 60 um of met3
 R2 t1 t2 2.8 $ 60 um of met3
@@ -36,20 +39,20 @@ R15 t14 t15 2.8 $ 60 um of met3
 C15 t15 VSS 9f $ 60 um of met3
 R16 t15 TOP 9.4 $ 200 um of met3 to the DAC
 C16 TOP VSS 30f $ 200 um of met3 to the DAC
-* THE 15 OTHER CHANNELS' S_CH (a 5 V nfet, as in prism_channel), OFF; their far side on VOFF
-XMS1 t1 VSS VOFF VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as S_CH: drain (half junction) on the line
-XMS2 t2 VSS VOFF VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as S_CH: drain (half junction) on the line
-XMS3 t3 VSS VOFF VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as S_CH: drain (half junction) on the line
-XMS4 t4 VSS VOFF VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as S_CH: drain (half junction) on the line
-XMS5 t5 VSS VOFF VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as S_CH: drain (half junction) on the line
-XMS6 t6 VSS VOFF VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as S_CH: drain (half junction) on the line
-XMS7 t7 VSS VOFF VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as S_CH: drain (half junction) on the line
-XMS8 t8 VSS VOFF VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as S_CH: drain (half junction) on the line
-XMS9 t9 VSS VOFF VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as S_CH: drain (half junction) on the line
-XMS10 t10 VSS VOFF VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as S_CH: drain (half junction) on the line
-XMS11 t11 VSS VOFF VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as S_CH: drain (half junction) on the line
-XMS12 t12 VSS VOFF VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as S_CH: drain (half junction) on the line
-XMS13 t13 VSS VOFF VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as S_CH: drain (half junction) on the line
-XMS14 t14 VSS VOFF VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as S_CH: drain (half junction) on the line
-XMS15 t15 VSS VOFF VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as S_CH: drain (half junction) on the line
+* CHANNELS 14 .. 0 ON THEIR TAPS (channel 15 is placed on LINE by the level above)
+XCH14 PIX14 t1 SAMP_I14 CH_I14 VDD VDDH VSS prism_channel
+XCH13 PIX13 t2 SAMP_I13 CH_I13 VDD VDDH VSS prism_channel
+XCH12 PIX12 t3 SAMP_I12 CH_I12 VDD VDDH VSS prism_channel
+XCH11 PIX11 t4 SAMP_I11 CH_I11 VDD VDDH VSS prism_channel
+XCH10 PIX10 t5 SAMP_I10 CH_I10 VDD VDDH VSS prism_channel
+XCH9 PIX9 t6 SAMP_I9 CH_I9 VDD VDDH VSS prism_channel
+XCH8 PIX8 t7 SAMP_I8 CH_I8 VDD VDDH VSS prism_channel
+XCH7 PIX7 t8 SAMP_I7 CH_I7 VDD VDDH VSS prism_channel
+XCH6 PIX6 t9 SAMP_I6 CH_I6 VDD VDDH VSS prism_channel
+XCH5 PIX5 t10 SAMP_I5 CH_I5 VDD VDDH VSS prism_channel
+XCH4 PIX4 t11 SAMP_I4 CH_I4 VDD VDDH VSS prism_channel
+XCH3 PIX3 t12 SAMP_I3 CH_I3 VDD VDDH VSS prism_channel
+XCH2 PIX2 t13 SAMP_I2 CH_I2 VDD VDDH VSS prism_channel
+XCH1 PIX1 t14 SAMP_I1 CH_I1 VDD VDDH VSS prism_channel
+XCH0 PIX0 t15 SAMP_I0 CH_I0 VDD VDDH VSS prism_channel
 .ends prism_line
