@@ -4,7 +4,7 @@ VDDH vddh 0 {vddh}
 VREF vref14src 0 1.4
 RREF vref14src vref14 100
 CREF vref14 0 100n
-VOFF voff 0 2.0
+VHOLD pixhold 0 2.0 $ the pixels of the channels that hold
 
 * PADS: BOND WIRE, BOARD RESISTANCE AND 100 NF EACH
 LT padt dect 1n

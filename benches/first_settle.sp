@@ -1,6 +1,7 @@
 settling of the top plate at its reset and at the first decision, after the previous conversion's end
 .include $ROOT/spice/prism_channel.spice
 .include $ROOT/spice/prism_line.spice
+.include $ROOT/spice/prism_seq.spice
 .include $ROOT/spice/prism_refdrv.spice
 .include $ROOT/spice/prism_refdrv_net.spice
 .include $ROOT/spice/prism_analog.spice
@@ -19,15 +20,18 @@ CPIX pix 0 10p
 * The previous conversion ends with every bit at VREFB (prev=0, code 0) or at VREFT (prev=1, code 1023).
 * At 11.5 (20.83 ns) the reset closes, the preset (bits 256, 16, 2, 1 at VREFT) is applied, CH opens and
 * SAMP closes; at 0.5 (62.5 ns) the reset opens; at 1 (83.33 ns) the preset is released, SAMP opens, CH closes.
+* CH starts low for 1 ns, so that the sequencer's address latch is transparent at the operating point.
+* The address selects channel 15, at the line's far end; the other 15 channels hold.
 VRST rst 0 pwl(0 0 20.83n 0 20.98n {vdd} 62.5n {vdd} 62.65n 0)
 VSAMP samp 0 pwl(0 0 20.83n 0 20.98n {vdd} 83.33n {vdd} 83.48n 0)
-VCH ch 0 pwl(0 {vdd} 20.83n {vdd} 20.98n 0 83.33n 0 83.48n {vdd})
+VCH ch 0 pwl(0 0 1n 0 1.15n {vdd} 20.83n {vdd} 20.98n 0 83.33n 0 83.48n {vdd})
 VPRE pre 0 pwl(0 {prev*vdd} 20.83n {prev*vdd} 20.98n {vdd} 83.33n {vdd} 83.48n 0)
 VUPO upo 0 pwl(0 {prev*vdd} 20.83n {prev*vdd} 20.98n 0)
 VDNO dno 0 pwl(0 {(1-prev)*vdd} 20.83n {(1-prev)*vdd} 20.98n 0)
 VCLK clk 0 0
 
-XA pix voff clk samp ch rst lo pre pre upo upo pre upo upo upo pre dno dno dno dno dno dno dno dno dno cmp vref14
+XA pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pix clk samp ch rst lo pre pre upo upo pre upo upo upo pre dno dno dno dno dno dno dno dno dno
++ hi hi hi hi lo cmp vref14
 + lo lo lo lo hi lo lo lo lo hi padt padm padb vdd vddh 0 prism_analog
 
 * THE RESET OPENS AT 62.5 NS; THE FIRST DECISION IS AT EDGE 2 (125 NS); NOTHING SWITCHES AFTER IT HERE

@@ -1,6 +1,7 @@
 settling of the top plate after the largest DAC steps, with the rails' full RLC network
 .include $ROOT/spice/prism_channel.spice
 .include $ROOT/spice/prism_line.spice
+.include $ROOT/spice/prism_seq.spice
 .include $ROOT/spice/prism_refdrv.spice
 .include $ROOT/spice/prism_refdrv_net.spice
 .include $ROOT/spice/prism_analog.spice
@@ -16,7 +17,8 @@ VUP8 up8 0 pwl(0 0 100n 0 100.15n {vdd} 500n {vdd} 500.15n 0)
 VDN8 dn8 0 pwl(0 0 500n 0 500.15n {vdd})
 VCLK clk 0 0
 
-XA pix voff clk lo lo rst lo lo lo lo lo lo lo lo lo up8 lo lo lo lo lo lo lo lo dn8 cmp vref14
+XA pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pix clk lo lo rst lo lo lo lo lo lo lo lo lo up8 lo lo lo lo lo lo lo lo dn8
++ hi hi hi hi lo cmp vref14
 + lo lo lo lo hi lo lo lo lo hi padt padm padb vdd vddh 0 prism_analog
 RPIX pix 0 1k
 

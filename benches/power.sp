@@ -1,6 +1,7 @@
 power of prism-vth at 2 MS/s, tt, with the logic as kit transistor cells
 .include $ROOT/spice/prism_channel.spice
 .include $ROOT/spice/prism_line.spice
+.include $ROOT/spice/prism_seq.spice
 .include $ROOT/spice/prism_refdrv.spice
 .include $ROOT/spice/prism_refdrv_net.spice
 .include $ROOT/spice/prism_analog.spice
@@ -29,8 +30,9 @@ XL clk rst cmp samp ch rst_top cmp_en up0 up1 up2 up3 up4 up5 up6 up7 up8 dn0 dn
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid vdd 0 prism_sar_gates
 CLV valid 0 5f
 
-* CONVERTER
-XA pix voff clk samp ch rst_top cmp_en up0 up1 up2 up3 up4 up5 up6 up7 up8 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 cmp vref14
+* CONVERTER: the logic drives no address yet, so A0 .. A3 and ALL are low and channel 0 converts
+XA pix pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold clk samp ch rst_top cmp_en
++ up0 up1 up2 up3 up4 up5 up6 up7 up8 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 tlo tlo tlo tlo tlo cmp vref14
 + tlo tlo tlo tlo thi tlo tlo tlo tlo thi padt padm padb vdd vddh 0 prism_analog
 
 * TWO FRAMES AFTER THE FIRST

@@ -5,6 +5,7 @@ prism-vth front end start-up (DR-7): VDDH up with VDD absent, then VDD up with V
 .include $ROOT/spice/prism_ls5.spice
 .include $ROOT/spice/prism_channel.spice
 .include $ROOT/spice/prism_line.spice
+.include $ROOT/spice/prism_seq.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLIES. rev = 0: VDD held at 0, VDDH ramped 0 .. {vddh} in tr. rev = 1: VDDH held at 0, VDD ramped in 1 us.
@@ -17,26 +18,37 @@ VPIX pixs 0 PWL(0 {4.0 - 3.7*pixds} {tr*3.7/vddh} 4.0)
 RPIX pixs pix 500
 CPIX pix 0 10p
 VIPIX pix pixc 0
+* The 15 other pixels follow the same source, each through its own 500 Ohm and 10 pF (here in parallel).
+RPIXO pixs pixo 33.3
+CPIXO pixo 0 150p
 
-* SAMP AND CH FROM KIT BUFFERS ON VDD, THEIR INPUTS LOW (the SAR logic is unpowered or in reset)
+* SAMP, CH AND THE ADDRESS FROM KIT BUFFERS ON VDD, THEIR INPUTS LOW (the SAR logic is unpowered or in reset)
 XBS 0 0 0 vdd vdd samp sky130_fd_sc_hd__buf_2
 XBC 0 0 0 vdd vdd ch sky130_fd_sc_hd__buf_2
+XBA 0 0 0 vdd vdd addr sky130_fd_sc_hd__buf_2
 CWS samp 0 10f $ 100 um of logic wire from the SAR
 CWC ch 0 10f $ 100 um of logic wire from the SAR
+CWA addr 0 50f $ A0 .. A3 and ALL, 100 um each
 
-* DEVICE UNDER TEST ON THE 16-CHANNEL LINE; VOFF (made from the supplies) is at 0 while they are absent
-XCH pixc line samp ch vdd vddh 0 prism_channel
-XLN line top 0 vddh 0 prism_line
+* DEVICE UNDER TEST: CHANNEL 15 AT THE LINE'S FAR END, THE 15 OTHERS ON THE LINE'S TAPS, THE SEQUENCER
+XSEQ samp ch addr addr addr addr addr
++ samp_i0 samp_i1 samp_i2 samp_i3 samp_i4 samp_i5 samp_i6 samp_i7 samp_i8 samp_i9 samp_i10 samp_i11 samp_i12 samp_i13 samp_i14 samp_i15
++ ch_i0 ch_i1 ch_i2 ch_i3 ch_i4 ch_i5 ch_i6 ch_i7 ch_i8 ch_i9 ch_i10 ch_i11 ch_i12 ch_i13 ch_i14 ch_i15 vdd 0 prism_seq
+XCH pixc line samp_i15 ch_i15 vdd vddh 0 prism_channel
+XLN line top pixo pixo pixo pixo pixo pixo pixo pixo pixo pixo pixo pixo pixo pixo pixo
++ samp_i0 samp_i1 samp_i2 samp_i3 samp_i4 samp_i5 samp_i6 samp_i7 samp_i8 samp_i9 samp_i10 samp_i11 samp_i12 samp_i13 samp_i14
++ ch_i0 ch_i1 ch_i2 ch_i3 ch_i4 ch_i5 ch_i6 ch_i7 ch_i8 ch_i9 ch_i10 ch_i11 ch_i12 ch_i13 ch_i14 vdd vddh 0 prism_line
 CDAC top 0 12p $ DAC top plate with S_RST's junction and the comparator's input; S_RST is off without VDD
 
 .control
 save v(top) i(vipix) i(vddh) v(vddh) v(xch.ens) v(xch.enc) v(xch.ensb)
+save v(xln.xch0.ens) v(xln.xch0.enc) v(xln.xch1.ens) v(xln.xch1.enc) v(xln.xch2.ens) v(xln.xch2.enc) v(xln.xch3.ens) v(xln.xch3.enc) v(xln.xch4.ens) v(xln.xch4.enc) v(xln.xch5.ens) v(xln.xch5.enc) v(xln.xch6.ens) v(xln.xch6.enc) v(xln.xch7.ens) v(xln.xch7.enc) v(xln.xch8.ens) v(xln.xch8.enc) v(xln.xch9.ens) v(xln.xch9.enc) v(xln.xch10.ens) v(xln.xch10.enc) v(xln.xch11.ens) v(xln.xch11.enc) v(xln.xch12.ens) v(xln.xch12.enc) v(xln.xch13.ens) v(xln.xch13.enc) v(xln.xch14.ens) v(xln.xch14.enc)
 * Every case prints TOP's peak (top_max_v) and the peak current through the PIX pin in either
 * direction, from the initial state on (ipix_max_ua). The test passes in a case when TOP stays below
 * 1.8 V and the PIX current below 1 uA. dr7_failures counts the cases that miss either.
 
 * CASE 1: VDD ABSENT, VDDH RAMPED IN 1 us AND IN 100 us, PIX AT 4.0 V FROM THE START
-* The nfet gates of S_SAMP and S_CH stay near 0 (en_max_v). While VDDH is below PIX, S_SAMP's pfet,
+* The nfet gates of S_SAMP and S_CH of every channel stay near 0 (en_max_v). While VDDH is below PIX, S_SAMP's pfet,
 * whose well follows PIX, may conduct and charge Cs, and its channel slows its gate (enb_drop_max_v
 * is how far the gate lags VDDH). S_CH stays off, so TOP stays low.
 alterparam tr=1u
@@ -46,6 +58,10 @@ meas tran top_max_v max v(top)
 meas tran ens_max max v(xch.ens)
 meas tran enc_max max v(xch.enc)
 let en_max_v = (ens_max + enc_max + abs(ens_max - enc_max))/2
+foreach gate xln.xch0.ens xln.xch0.enc xln.xch1.ens xln.xch1.enc xln.xch2.ens xln.xch2.enc xln.xch3.ens xln.xch3.enc xln.xch4.ens xln.xch4.enc xln.xch5.ens xln.xch5.enc xln.xch6.ens xln.xch6.enc xln.xch7.ens xln.xch7.enc xln.xch8.ens xln.xch8.enc xln.xch9.ens xln.xch9.enc xln.xch10.ens xln.xch10.enc xln.xch11.ens xln.xch11.enc xln.xch12.ens xln.xch12.enc xln.xch13.ens xln.xch13.enc xln.xch14.ens xln.xch14.enc
+  let other = vecmax(v($gate))
+  let en_max_v = (en_max_v + other + abs(en_max_v - other))/2
+end
 echo "en_max_v = $&en_max_v"
 let enbd = v(vddh) - v(xch.ensb)
 meas tran enb_drop_max_v max enbd
@@ -64,6 +80,10 @@ meas tran top_max_v max v(top)
 meas tran ens_max max v(xch.ens)
 meas tran enc_max max v(xch.enc)
 let en_max_v = (ens_max + enc_max + abs(ens_max - enc_max))/2
+foreach gate xln.xch0.ens xln.xch0.enc xln.xch1.ens xln.xch1.enc xln.xch2.ens xln.xch2.enc xln.xch3.ens xln.xch3.enc xln.xch4.ens xln.xch4.enc xln.xch5.ens xln.xch5.enc xln.xch6.ens xln.xch6.enc xln.xch7.ens xln.xch7.enc xln.xch8.ens xln.xch8.enc xln.xch9.ens xln.xch9.enc xln.xch10.ens xln.xch10.enc xln.xch11.ens xln.xch11.enc xln.xch12.ens xln.xch12.enc xln.xch13.ens xln.xch13.enc xln.xch14.ens xln.xch14.enc
+  let other = vecmax(v($gate))
+  let en_max_v = (en_max_v + other + abs(en_max_v - other))/2
+end
 echo "en_max_v = $&en_max_v"
 let enbd = v(vddh) - v(xch.ensb)
 meas tran enb_drop_max_v max enbd

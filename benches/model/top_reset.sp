@@ -1,6 +1,7 @@
 model block run: TOP's reset charge and capacitance on the DAC, with CH open
 .include $ROOT/spice/prism_channel.spice
 .include $ROOT/spice/prism_line.spice
+.include $ROOT/spice/prism_seq.spice
 .include $ROOT/spice/prism_refdrv.spice
 .include $ROOT/spice/prism_refdrv_net.spice
 .include $ROOT/spice/prism_analog.spice
@@ -18,7 +19,8 @@ VPRE pre 0 pwl(0 {vdd} 80n {vdd} 80.15n 0)
 VUP8 up8 0 pwl(0 {vdd} 80n {vdd} 80.15n 0 150n 0 150.15n {vdd})
 VCLK clk 0 0
 
-XA pix voff clk lo lo rst lo pre pre lo lo pre lo lo lo up8 lo lo lo lo lo lo lo lo lo cmp vref14
+XA pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pix clk lo lo rst lo pre pre lo lo pre lo lo lo up8 lo lo lo lo lo lo lo lo lo
++ hi hi hi hi lo cmp vref14
 + lo lo lo lo hi lo lo lo lo hi padt padm padb vdd vddh 0 prism_analog
 RPIX pix 0 1k
 
