@@ -11,7 +11,7 @@ FRAME = 12 * T_CLK
 CLOCK_DELAY = 20e-9
 RESET_RELEASE = 90e-9
 FIRST_EDGE = CLOCK_DELAY + 2 * T_CLK     # frame edge 0 of the first conversion
-UPPER_LEVELS = ["prism_channel", "prism_line", "prism_refdrv", "prism_refdrv_net", "prism_analog"]
+UPPER_LEVELS = ["prism_channel", "prism_line", "prism_seq", "prism_refdrv", "prism_refdrv_net", "prism_analog"]
 LOGIC_SOURCES = ["rtl/prism_sar.sv", "rtl/prism_sar_cosim.sv"]
 
 # d_cosim lists a vector most significant bit first
@@ -73,8 +73,8 @@ def read_times(count):
 def deck(header, netlist, levels, vrefm, rcal, vvp, title="convert", extra_save=()):
     count = len(levels)
     stop = read_times(count)[-1] + 2e-9
-    pins = " ".join(["pix voff clk"] + [f"l_{n}" for n in ["samp", "ch", "rst_top", "cmp_en"]]
-                    + [f"l_up{k}" for k in range(9)] + [f"l_dn{k}" for k in range(9)] + ["cmp vref14"]
+    pins = " ".join(["pix"] + [f"pix{k}" for k in range(1, 16)] + ["clk"] + [f"l_{n}" for n in ["samp", "ch", "rst_top", "cmp_en"]]
+                    + [f"l_up{k}" for k in range(9)] + [f"l_dn{k}" for k in range(9)] + ["tie_lo"] * 5 + ["cmp vref14"]
                     + [f"trim_m{b}" for b in range(5)] + [f"trim_r{b}" for b in range(5)] + ["padt padm padb vdd vddh 0"])
     lines = [
         f"* {title}",
@@ -93,6 +93,9 @@ def deck(header, netlist, levels, vrefm, rcal, vvp, title="convert", extra_save=
         "RPIX pixsrc pix 500",
         "CPIX pix 0 10p",
         "",
+        "* THE OTHER 15 PIXELS, HELD: 500 OHM, 10 PF EACH",
+        *(f"RPIX{k} pixhold pix{k} 500\nCPIX{k} pix{k} 0 10p" for k in range(1, 16)),
+        "",
         "* CLOCK AND RESET",
         f"VCLK clksrc 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} 200p 200p {T_CLK / 2 - 200e-12:.6e} {T_CLK:.6e})",
         "RCLK clksrc clkin 50",
@@ -109,7 +112,8 @@ def deck(header, netlist, levels, vrefm, rcal, vvp, title="convert", extra_save=
         ".model fromlogic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=150p t_fall=150p)",
         *(f"RC{k} l_code{k} 0 1meg" for k in range(10)),
         "",
-        "* CONVERTER",
+        "* CONVERTER: the logic drives no address yet, so A0 .. A3 and ALL are low and channel 0 converts",
+        "XTIE 0 0 vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1",
         f"XA {pins} prism_analog",
         "",
         "* trtol=1 keeps the latch's regeneration in small steps, so decisions near threshold are resolved;",

@@ -1,6 +1,8 @@
+import re
+
 import pytest
 
-from prism import blocks
+from prism import blocks, circuit
 from prism.circuit import SimulationError
 
 
@@ -65,3 +67,14 @@ def test_offset_ramp_of_the_model_run_fits_the_offset_bench(tmp_path):
     text = blocks.deck(blocks.BENCHES / "cmp_offset.sp", header, "/cells.spice", blocks.OFFSET_RAMP)
     assert "PWL(0 0.897 93.333n 0.897 1343.333n 0.903 2593.333n 0.897)" in text
     assert "tran 0.5n 2606.667n" in text and "from=1353.333n" in text
+
+
+def test_whole_circuit_deck_fills_every_pin_of_the_analog_top():
+    text = circuit.deck("/header.spice", "/cells.spice", [0.2, 3.8], 16, 16, "prism_sar.vvp")
+    joined = re.sub(r"\n\+", " ", (circuit.ROOT / "spice" / "prism_analog.spice").read_text())
+    pins = re.search(r"(?im)^\.subckt\s+prism_analog\s+(.*)$", joined)[1].split()
+    instance = re.search(r"(?m)^XA\s+(.*)\s+prism_analog$", text)[1].split()
+    assert len(instance) == len(pins)
+    assert instance[pins.index("PIX0")] == "pix"
+    assert all(instance[pins.index(name)] == "tie_lo" for name in ("A0", "A1", "A2", "A3", "ALL"))
+    assert all(f"RPIX{k} pixhold pix{k} 500" in text for k in range(1, 16))
