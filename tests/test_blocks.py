@@ -1,6 +1,8 @@
+import re
+
 import pytest
 
-from prism import blocks
+from prism import blocks, circuit
 from prism.circuit import SimulationError
 
 
@@ -110,3 +112,26 @@ def test_errors_failed_measures_and_an_exit_status_fail():
     assert blocks.log_faults(GOOD_LOG + "Error: measure  top_held  when(WHEN) : out of interval\n")
     assert blocks.log_faults(GOOD_LOG + " meas tran top_held find v(xa.top) at=145n failed!\n")
     assert blocks.log_faults(GOOD_LOG, returncode=1)
+
+
+def test_whole_circuit_deck_fills_every_pin_of_the_analog_top():
+    text = circuit.deck("/header.spice", "/cells.spice", [0.2, 3.8], 16, 16, "prism_sar.vvp", process="tt")
+    joined = re.sub(r"\n\+", " ", (circuit.ROOT / "spice" / "prism_analog.spice").read_text())
+    pins = re.search(r"(?im)^\.subckt\s+prism_analog\s+(.*)$", joined)[1].split()
+    instance = re.search(r"(?m)^XA\s+(.*)\s+prism_analog$", text)[1].split()
+    assert len(instance) == len(pins)
+    assert all(instance[pins.index(f"PIX{k}")] == f"pix{k}" for k in range(16))
+    assert [instance[pins.index(name)] for name in ("A0", "A1", "A2", "A3", "ALL")] == ["l_a0", "l_a1", "l_a2", "l_a3", "l_all"]
+    assert all(f"RPIX{k} pixsrc{k} pix{k} 500" in text for k in range(16))
+
+
+def test_row_deck_scans_and_holds_every_pixel():
+    levels = [0.05 * (k + 1) for k in range(16)]
+    text = circuit.deck("/header.spice", "/cells.spice", [], 16, 16, "prism_sar.vvp", row=levels, process="ss",
+                        pads=[1.2999, 0.8999, 0.5001])
+    assert "VSCAN scan 0 {vdd}" in text
+    assert all(f"VPIX{k} pixsrc{k} 0 {levels[k]:.6f}" in text for k in range(16))
+    assert ".ic v(capt)=1.299900 v(capm)=0.899900 v(capb)=0.500100" in text
+    assert '"+tco_up=3.335"' in text
+    with pytest.raises(circuit.SimulationError):
+        circuit.deck("/header.spice", "/cells.spice", [], 16, 16, "prism_sar.vvp", row=levels[:15], process="tt")
