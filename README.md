@@ -69,8 +69,10 @@ edge of Cs adds almost one unit, so 98 units with the CS node's junctions and di
 that the full scale needs (design notes). Each cell has its own configuration (`signoff/prism_cdac.toml`,
 `signoff/prism_cs.toml`), which passes DRC in KLayout and Magic, LVS, and its own row.
 
-The convert bench calibrates on the model at its corner and converts on transistors at those trims,
-beside a pass at nominal trims that gives the raw error. At tt it chose vrefm 13 and rcal 16 and gave:
+The convert bench converts the two calibration inputs on transistors at nominal trims, which gives the
+raw error and the calibration's first solve, and makes the correction step on the model at its corner.
+It then converts the eight test inputs on transistors at the final trims. In the run above, which
+still took its trims from the model alone, it chose vrefm 13 and rcal 16 at tt and gave:
 
 | input (V) | 0.050 | 0.600 | 1.150 | 1.700 | 2.300 | 2.850 | 3.400 | 3.950 |
 |---|---|---|---|---|---|---|---|---|
@@ -134,10 +136,11 @@ the gain error of that circuit's schematic Cs against the extracted DAC.
 `make test` took 1689 s (28.2 minutes) on 8 cores in the run above, against an aim of 30 minutes, and
 its processes used 179 CPU minutes, against 190 (the `times` line of `.ci/run`). A 2-core machine
 therefore needs at least 90 minutes; that is an estimate, and no 2-core run was made. The convert bench
-is the long path: its pass at nominal trims runs beside the block runs, the model's calibration and the
-test pass, and one pass takes 7.5 to 11 CPU minutes at a corner. `make signoff` gives each bench run
-at most two cores and runs as many at once as there are cores. The design notes give the profile of a
-pass and what was cut.
+is the long path, and one pass takes 7.5 to 11 CPU minutes at a corner. In the run above its pass at
+nominal trims ran beside the block runs, the model's calibration and the test pass. The test pass now
+waits for the pass at nominal trims, whose codes give the first solve, which adds one pass to the long
+path. `make test` has not been timed since. `make signoff` gives each bench run at most two cores and
+runs as many at once as there are cores. The design notes give the profile of a pass and what was cut.
 
 What is still open is listed in `signoff/pending`, and the design review's tests are in
 `doc/design_review.rst`. The crossed corners, which run outside CI, are in `doc/crossed-corners.md`.

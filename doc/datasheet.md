@@ -79,13 +79,20 @@ The two trims are set once for each part, at its temperature and supplies:
    (for example 0.1985, 0.1995, 0.2005 and 0.2015 V), and take the mean code of each. Alternate the two
    inputs (0.1985, 3.7985, 0.1995, 3.7995 V and so on), so that both means see the same history of the
    reference pads, which recover over about four frames.
-2. Set rcal from the slope between the two means (0.25 % a step), then vrefm so that the errors at the
-   two inputs balance (1 LSB a step; each step up moves every code down by one).
+2. Find the rcal that makes the slope between the two means ideal (0.25 % a step) and the vrefm that
+   then balances the errors at the two inputs (1 LSB a step; each step up moves every code down by one).
+   Both fall between steps. Of the steps on either side of each, take the pair whose larger predicted
+   error at the two inputs is smallest, and of two equal pairs the one nearer the present trims.
 3. Convert the eight levels again at those trims, solve again, and move each trim by at most one step.
 
+Solving both trims together matters where the gain lies near half an rcal step. Rounding the gain on
+its own then moves rcal one way in the first solve and back in the second, and vrefm follows it.
+
 `make calibrate CORNER=...` runs this procedure on the model, and `make typical` and `make convert`
-on the transistor circuit. The sign-off's convert bench takes its trims from the model at its corner and
-converts on transistors at those trims.
+on the transistor circuit. The sign-off's convert bench takes the first solve from its pass on
+transistors at nominal trims and makes the correction step on the model, whose change from nominal
+trims to the first solve's is added to the transistors' codes. It then converts the eight test inputs
+on transistors at the final trims.
 
 ## Results
 

@@ -171,9 +171,9 @@ Each entry is a failure met while building the converter: what was seen, why, an
 - Cause: top_reset and references forced source stepping (`gminsteps=0`) to save time, so ngspice had no second method before its transient fallback.
 - Fix: both decks leave gmin stepping on, and ngspice tries gmin stepping and then source stepping. A block run's log is refused when it shows the transient fallback, when the last stepping method in it failed, when it shows no analysis, or on an error or a failed measure. A stepping method that failed and was followed by one that completed is accepted. At tt top_reset now finds every one of the eight seeds' operating points by gmin stepping, in 32 to 44 s, and references in 12 to 21 s, about 20 s more for the two than with source stepping.
 
-## The convert bench calibrates on the model
+## The convert bench calibrated on the model
 
-The sign-off's convert bench takes its trims from the model calibrated on its corner's block runs. The model's raw errors at nominal trims matched the circuit's pass at nominal trims within a quarter LSB at every corner in the CI run named in the README, and its trims were vrefm 13 or 14 and rcal 15 or 16. The circuit's own calibration (`make convert`, three passes on transistors) was run on the same circuit at tt, ss_85 and ff_85:
+The sign-off's convert bench took its trims from the model calibrated on its corner's block runs, until the next entry. The model's raw errors at nominal trims matched the circuit's pass at nominal trims within a quarter LSB at every corner in the CI run named in the README, and its trims were vrefm 13 or 14 and rcal 15 or 16. The circuit's own calibration (`make convert`, three passes on transistors) was run on the same circuit at tt, ss_85 and ff_85:
 
 | corner | model's trims | circuit's own trims | transfer error at the model's trims | at the circuit's |
 |---|---|---|---|---|
@@ -182,6 +182,21 @@ The sign-off's convert bench takes its trims from the model calibrated on its co
 | ff_85 | 13, 16 | 13, 16 | 1.5 LSB | 1.5 LSB |
 
 At ss_85 the model's offset at 0.2 V was a quarter LSB above the circuit's, so its vrefm rounded one step higher. It cost nothing in transfer error there. The circuit's own calibration was not run at ss_m20 and sf_m20. The bench prints the model's and the circuit's first solve side by side at every corner. `make typical`, `make convert` and `make mismatch` keep the circuit's own calibration, because a mismatch sample's block runs draw other mismatch than its passes.
+
+## The correction step left the better trims at ff_85
+
+- Symptom: at ff_85 the first solve took vrefm 12 and rcal 17, on the model and on transistors alike, and the correction step moved the trims to 13 and 16. On transistors that raised the transfer error at the eight inputs from 1.0 to 1.5 LSB, the worst of the five corners. At ss_85 the model's first solve took vrefm 14 where the circuit's pass at nominal trims gives 13.
+- Cause: the solve rounded the gain to an rcal step on its own and only then set vrefm for that rcal. At ff_85 the gain lies within a quarter LSB of half a step. The model read -4.00 and -2.75 LSB at the two inputs at nominal trims (+0.56 steps of gain, so rcal 17) and +0.50 and -0.75 LSB at 12 and 17 (-0.56 steps, so rcal back to 16, with vrefm 13 for it). Each pass rounds rcal the other way, and the correction step follows whichever came last. It left a larger error of 0.75 LSB at the calibration inputs for 13 and 16, where the solve itself predicted 0.94 LSB and the model reads -1.00 and 0.00 LSB. Over 40 inputs from 0.05 to 3.95 V the model's largest error is 0.50 LSB at 12 and 17 and 1.50 LSB at 13 and 16. At ss_85 the model's offset at 0.2 V lies a quarter LSB above the circuit's (previous entry), so its vrefm rounded one step higher.
+- Fix: the solve takes, of the rcal steps on either side of the exact gain and the vrefm steps on either side of the offset, the pair whose larger predicted error at the two inputs is smallest, and of two equal pairs the one nearer the trims that it starts from. The correction step then keeps trims that no neighbour beats. The convert bench takes the first solve from its pass on transistors at nominal trims. Its correction step runs on the model, which carries each trim code's references and the pads' droop from the block runs, but only the model's change from nominal trims to the first solve's trims is added to the transistors' codes, so the model's own offset does not enter. The test pass now waits for the pass at nominal trims, which puts one pass more on the bench's long path: at ff_85 and ss_85 with two cores each, side by side, a run took 25 minutes.
+
+The transfer error at the eight inputs on transistors, before (the CI run named in the README, trims from the model) and after (`signoff sim` of the convert bench at commit f74f1da):
+
+| corner | trims before | transfer error before | trims after | transfer error after | errors after (LSB) |
+|---|---|---|---|---|---|
+| ss_85 | 14, 15 | 1.0 LSB | 13, 15 | 1.0 LSB | +0.5 +1.0 +0.5 0.0 0.0 +0.5 0.0 +0.5 |
+| ff_85 | 13, 16 | 1.5 LSB | 12, 17 | 1.0 LSB | +0.5 0.0 +0.5 0.0 0.0 -0.5 -1.0 -0.5 |
+
+At ss_85 the eight errors now average +0.38 LSB. The code span was 999.57 codes at ss_85 and 998.72 codes at ff_85, and the model gave the transistors' eight codes at both corners. tt, ss_m20 and sf_m20 were not run with the new flow.
 
 ## Trim reach against four sigma of offset and gain
 
