@@ -116,7 +116,7 @@ mismatch: build
 
 # COLUMN SWEEPS, OUTSIDE CI: ROWS IN ROW SCAN AT NOMINAL TRIMS, ONE RUN A CORNER; LOGS UNDER build/column
 # hold: channel 15 at 0.05 V and at 3.95 V, its pixel stepped by 4.0 V after the sample
-# crosstalk: mid-scale channels between neighbours at 0.05 V and 3.95 V in turn, against a flat row
+# crosstalk: mid-scale channels between neighbours at 0.05 V and 3.95 V in turn
 COLUMN_CORNERS ?= ss_85,ff_85
 
 hold crosstalk: build
@@ -124,7 +124,7 @@ hold crosstalk: build
 	@for corner in $$(echo $(COLUMN_CORNERS) | tr , ' '); do \
 	    log=build/column/$@/spec/$@/$$corner/command.log; \
 	    [ -s $$log ] || { echo "make $@: no log at $$corner ($$log)" >&2; exit 1; }; \
-	    echo "== $@ at $$corner"; grep -E "^(channel 15|mid-scale|flat row|alternating row|hold_|crosstalk_)" $$log; \
+	    echo "== $@ at $$corner"; grep -E "^(channel 15|mid-scale|codes|hold_|crosstalk_)" $$log; \
 	done
 
 # CROSSED CORNERS, OUTSIDE CI: EACH BLOCK'S SHORTEST BENCH AT THE CROSSINGS OF review/crossed.toml

@@ -12,9 +12,12 @@ VLO lo 0 0
 VHI hi 0 {vdd}
 
 * CONTROLS, 150 PS EDGES: TOP RESET UNTIL 50 NS, BIT 256 TO VREFT AT 100 NS, TO VREFB AT 500 NS
+* Each step comes its clock-to-output later than the falling edge, at every corner the routed logic's
+* slowest (flow timing at ss, 1.60 V, -40 C), and TOP is read at the next rising edge.
+.param tco_up=3.335n tco_dn=2.735n
 VRST rst 0 pwl(0 {vdd} 50n {vdd} 50.15n 0)
-VUP8 up8 0 pwl(0 0 100n 0 100.15n {vdd} 500n {vdd} 500.15n 0)
-VDN8 dn8 0 pwl(0 0 500n 0 500.15n {vdd})
+VUP8 up8 0 pwl(0 0 {100n+tco_up} 0 {100.15n+tco_up} {vdd} {500n+tco_up} {vdd} {500.15n+tco_up} 0)
+VDN8 dn8 0 pwl(0 0 {500n+tco_dn} 0 {500.15n+tco_dn} {vdd})
 VCLK clk 0 0
 
 XA pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pixhold pix clk lo lo rst lo lo lo lo lo lo lo lo lo up8 lo lo lo lo lo lo lo lo dn8

@@ -180,6 +180,7 @@ def deck(header, netlist, levels, vrefm, rcal, vvp, title="convert", extra_save=
         "save " + " ".join(f"v(l_{name})" for name in READ_BACK) + " v(capt) v(capm) v(capb) "
         + " ".join([*extra_save, *(f"v({node})" for node in probes)]),
         "run",
+        "rusage all",
         *([f"wrdata probes.txt {' '.join(f'v({node})' for node in probes)}"] if probes else []),
         "wrdata codes.txt " + " ".join(f"v(l_{name})" for name in READ_BACK),
         "wrdata pads.txt v(capt) v(capm) v(capb)",

@@ -46,6 +46,7 @@ def hold(folder):
         early, start, end = circuit.probe_at(probes, [sample_time(), *hold_times()])
         whole = (end - early) * 1e3
         leak = (end - start) * 1e3 * HOLD_US * 1e-6 / (hold_times()[1] - hold_times()[0])
+        print(f"codes {codes}")
         print(f"channel 15 at {level:.2f} V, PIX stepped to {stepped:.2f} V: code {codes[15]} "
               f"(ideal {ideal_code(level):.1f}), CS node moved {whole:+.4f} mV from 30 ns after its sample to edge 1 "
               f"of frame 15, leakage {leak:+.4f} mV over {HOLD_US} us")
@@ -54,40 +55,34 @@ def hold(folder):
 
 
 def crosstalk(folder):
-    """Odd channels at mid-scale between even ones at the two ends in turn, against a row at mid-scale throughout.
+    """Odd channels at mid-scale between even ones at the two ends in turn, so that half of them follow a
+    conversion of 0.05 V and half one of 3.95 V.
 
     TOP is read against VREFM just before edge 1 of every frame, when the reset has opened and the preset is in:
     what it keeps there from the frame before passes into the conversion."""
     pattern = [NEIGHBOURS_V[(k // 2) % 2] if k % 2 == 0 else MID_V for k in range(circuit.CHANNELS)]
     times = [circuit.FIRST_EDGE + frame * circuit.FRAME + circuit.T_CLK - 0.5e-9 for frame in range(1, circuit.CHANNELS + 1)]
-    nodes = ["xa.top", "xa.vrefmc"]
-    results = {}
-    for name, levels in (("alternating", pattern), ("flat", [MID_V] * circuit.CHANNELS)):
-        codes, probes = row_run(folder, f"crosstalk_{name}", levels, probes=nodes)
-        top = circuit.probe_at(probes, times)
-        vrefm = circuit.probe_at(probes, times, probe=1)
-        residue = [(t - m) * 1e3 for t, m in zip(top, vrefm)]
-        results[name] = (codes, residue)
-        print(f"{name} row: inputs {', '.join(f'{v:.2f}' for v in levels)} V")
-        print(f"{name} row: codes {codes}")
-        print(f"{name} row: TOP - VREFM before edge 1, mV: {', '.join(f'{r:+.4f}' for r in residue)}")
+    codes, probes = row_run(folder, "crosstalk", pattern, probes=["xa.top", "xa.vrefmc"])
+    residue = [(top - vrefm) * 1e3 for top, vrefm in zip(circuit.probe_at(probes, times),
+                                                         circuit.probe_at(probes, times, probe=1))]
+    print(f"inputs {', '.join(f'{v:.2f}' for v in pattern)} V")
+    print(f"codes {codes}")
+    print(f"TOP - VREFM before edge 1 of row frames 0 .. 15, mV: {', '.join(f'{r:+.4f}' for r in residue)}")
 
-    codes, residue = results["alternating"]
-    flat_codes, flat_residue = results["flat"]
-    mids = [k for k in range(1, circuit.CHANNELS) if pattern[k] == MID_V]
-    if not mids:
-        raise MeasurementError("no mid-scale channel in the row")
-    after_low = [k for k in mids if pattern[k - 1] == NEIGHBOURS_V[0]]
-    after_high = [k for k in mids if pattern[k - 1] == NEIGHBOURS_V[1]]
-    spread = max(codes[k] for k in mids) - min(codes[k] for k in mids)
-    shift = max(abs(codes[k] - flat_codes[k]) for k in mids)
-    moved = max(abs(residue[k] - flat_residue[k]) for k in mids)
-    print(f"mid-scale channels after {NEIGHBOURS_V[0]} V: codes {[codes[k] for k in after_low]}, "
-          f"after {NEIGHBOURS_V[1]} V: codes {[codes[k] for k in after_high]}, flat row {[flat_codes[k] for k in mids]}")
+    after_low = [k for k in range(1, circuit.CHANNELS) if pattern[k] == MID_V and pattern[k - 1] == NEIGHBOURS_V[0]]
+    after_high = [k for k in range(1, circuit.CHANNELS) if pattern[k] == MID_V and pattern[k - 1] == NEIGHBOURS_V[1]]
+    if not after_low or not after_high:
+        raise MeasurementError("the row has no mid-scale channel after one of the two neighbours")
+    spread = max(codes[k] for k in after_low + after_high) - min(codes[k] for k in after_low + after_high)
+    low = sum(residue[k] for k in after_low) / len(after_low)
+    high = sum(residue[k] for k in after_high) / len(after_high)
+    print(f"mid-scale channels after {NEIGHBOURS_V[0]} V: {after_low}, codes {[codes[k] for k in after_low]}, "
+          f"TOP - VREFM {low:+.4f} mV on average")
+    print(f"mid-scale channels after {NEIGHBOURS_V[1]} V: {after_high}, codes {[codes[k] for k in after_high]}, "
+          f"TOP - VREFM {high:+.4f} mV on average")
     print(f"crosstalk_code_spread = {spread}")
-    print(f"crosstalk_code_shift = {shift}")
-    print(f"crosstalk_residue_mv = {moved:.4f}")
-    print(f"crosstalk_residue_lsb = {moved / TOP_LSB_MV:.3f}")
+    print(f"crosstalk_residue_mv = {abs(high - low):.4f}")
+    print(f"crosstalk_residue_lsb = {abs(high - low) / TOP_LSB_MV:.3f}")
 
 
 def main():
