@@ -40,6 +40,10 @@ CLOCK_TO_OUTPUT_NS = {
                 "addr": 1.512, "samp_all": 1.334, "ch_id": 1.299, "valid": 1.265},
 }
 LIBRARY_OF_PROCESS = {"tt": "typical", "ff": "fast", "ss": "slow", "sf": "slow", "fs": "slow"}
+OUTPUT_GROUP = {"samp": "samp", "ch": "ch", "rst_top": "rst_top", "cmp_en": "cmp_en", "all": "samp_all",
+                **{f"up{k}": "up" for k in range(9)}, **{f"dn{k}": "dn" for k in range(9)},
+                **{f"a{k}": "addr" for k in range(4)}, **{f"code{k}": "code" for k in range(10)},
+                **{f"chid{k}": "ch_id" for k in range(4)}}
 
 
 class SimulationError(RuntimeError):
@@ -93,11 +97,17 @@ def read_times(count):
 
 
 def logic_delays(process):
-    """sim_args that delay each output of the logic by its routed clock-to-output time at this process corner."""
+    """XSPICE buffers that delay each output of the logic by its routed clock-to-output time at this process corner,
+    from d_NAME to d_NAME_late; one model a group of outputs."""
     library = LIBRARY_OF_PROCESS.get(process)
     if library is None:
         raise SimulationError(f"no clock-to-output delays for process {process!r}")
-    return [f"+tco_{name}={ns:.3f}" for name, ns in CLOCK_TO_OUTPUT_NS[library].items()]
+    lines = []
+    for group, ns in CLOCK_TO_OUTPUT_NS[library].items():
+        lines.append(f".model tco_{group} d_buffer(rise_delay={ns:.3f}n fall_delay={ns:.3f}n input_load=1f)")
+    for name in LOGIC_TO_ANALOG + READ_BACK:
+        lines.append(f"ADLY_{name} d_{name} d_{name}_late tco_{OUTPUT_GROUP[name]}")
+    return lines
 
 
 def row_source(channel, level, stepped=None):
@@ -161,10 +171,10 @@ def deck(header, netlist, levels, vrefm, rcal, vvp, title="convert", extra_save=
         "AIN [chsel chsel chsel chsel scan cmp rstsrc clk] [" + " ".join("d_" + n for n in COSIM_IN) + "] tologic",
         ".model tologic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p)",
         f"ASAR [{' '.join('d_' + n for n in COSIM_IN)}] [{' '.join('d_' + n for n in COSIM_OUT)}] sar",
-        "* the routed block's clock-to-output delays are in the logic; d_cosim's own delay is cut from 1 ns",
-        f'.model sar d_cosim simulation="ivlng" sim_args=["./{vvp}" '
-        + " ".join(f'"{arg}"' for arg in logic_delays(process)) + "] delay=10p",
-        f"AOUT [{' '.join('d_' + n for n in LOGIC_TO_ANALOG + READ_BACK)}] "
+        f'.model sar d_cosim simulation="ivlng" sim_args=["./{vvp}"] delay=10p',
+        "* the routed block's clock-to-output delays, in place of d_cosim's default of 1 ns on every output",
+        *logic_delays(process),
+        f"AOUT [{' '.join('d_' + n + '_late' for n in LOGIC_TO_ANALOG + READ_BACK)}] "
         f"[{' '.join('l_' + n for n in LOGIC_TO_ANALOG + READ_BACK)}] fromlogic",
         ".model fromlogic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=150p t_fall=150p)",
         *(f"RC{name} l_{name} 0 1meg" for name in READ_BACK),
