@@ -149,6 +149,13 @@ destroy all
 * TOP floats on 1 nF, and its charge is C times its move; TOP ends a few mV from 0.9 V, so each charge is
 * referred to 0.9 V with the CS node's capacitance, from the table's own slope. The charge of a capacitor is
 * exact whatever the time step, where integrating a source's current needed 20 ps steps.
+* One unit cell at 20 ps steps: the charge runs' ceiling reads its current 0.7 % high.
+tran 10p 5n 0 20p
+meas tran qcu integ i(vcu) from=0 to=5n
+set qcus = "$&qcu"
+setplot const
+destroy all
+let cu = -$qcus
 alter rtop = 1e12
 alter cbig = 1n
 let ctop = 1n + 12p + $lines*1e-15
@@ -164,15 +171,12 @@ while k < nv
   tran 10p 124.2n 0 0.5n
   meas tran v0 find v(top) at=75n
   meas tran v1 find v(top) at=124.17n
-  meas tran qcu integ i(vcu) from=0 to=5n
   set qs = "$&v1"
   set q0 = "$&v0"
-  set qcus = "$&qcu"
   setplot const
   destroy all
   let qv[k] = ($qs - $q0)*ctop
   let ve[k] = $qs
-  let cu = -$qcus
   let k = k + 1
 end
 let held = qv
