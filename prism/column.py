@@ -1,6 +1,7 @@
 """Column sweeps outside the sign-off: channel 15's hold with its pixel stepped, and crosstalk between neighbours."""
 
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import sys
@@ -37,21 +38,27 @@ def sample_time():
 
 
 def hold(folder):
-    """Channel 15 at each of HOLD_LEVELS_V, its pixel stepped by STEP_V toward the other end after the sample."""
-    for level in HOLD_LEVELS_V:
+    """Channel 15 at each of HOLD_LEVELS_V, its pixel stepped by STEP_V toward the other end after the sample;
+    the two rows side by side."""
+    def one(level):
         stepped = level + STEP_V if level < 2.0 else level - STEP_V
         levels = row_levels()
         levels[15] = level
         codes, probes = row_run(folder, f"hold_{level:.2f}", levels, {15: stepped}, [HOLD_NODE])
-        early, start, end = circuit.probe_at(probes, [sample_time(), *hold_times()])
+        return stepped, codes, circuit.probe_at(probes, [sample_time(), *hold_times()])
+
+    with concurrent.futures.ThreadPoolExecutor(len(HOLD_LEVELS_V)) as pool:
+        results = list(pool.map(one, HOLD_LEVELS_V))
+    for level, (stepped, codes, (early, start, end)) in zip(HOLD_LEVELS_V, results):
         whole = (end - early) * 1e3
         leak = (end - start) * 1e3 * HOLD_US * 1e-6 / (hold_times()[1] - hold_times()[0])
+        side = "low" if level < 2.0 else "high"
         print(f"codes {codes}")
         print(f"channel 15 at {level:.2f} V, PIX stepped to {stepped:.2f} V: code {codes[15]} "
               f"(ideal {ideal_code(level):.1f}), CS node moved {whole:+.4f} mV from 30 ns after its sample to edge 1 "
               f"of frame 15, leakage {leak:+.4f} mV over {HOLD_US} us")
-        print(f"hold_move_{'low' if level < 2.0 else 'high'}_mv = {abs(whole):.4f}")
-        print(f"hold_leak_{'low' if level < 2.0 else 'high'}_mv = {abs(leak):.4f}")
+        print(f"hold_move_{side}_mv = {abs(whole):.4f}")
+        print(f"hold_leak_{side}_mv = {abs(leak):.4f}")
 
 
 def crosstalk(folder):
