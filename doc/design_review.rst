@@ -74,7 +74,7 @@ made them, and a finding whose test is not built yet says so.
      - high
      - each calibration input converted at four levels a quarter LSB apart; vrefm balances the two errors; one correction step; both trims solved together, so that a gain near half an rcal step does not flip rcal in the correction step
      - unit tests of the calibration function (tests/test_calibration.py); ``make mismatch`` over eight seeds at tt; the model's error over 100 seeds at ss_m20
-     - unit tests pass (offset 0.49 LSB, gain +-0.11 %, a 1.0 LSB bow of both signs, large errors); transfer error at the eight inputs on transistors 0.5 (tt) to 1.5 LSB (ff_85) at the model's trims, on the extracted DAC and Cs, and 1.0 LSB at ss_85 and ff_85 with the first solve from the transistors' pass at nominal trims and both trims solved together (``signoff sim`` at commit f74f1da, design notes), and 0.5 to 1.0 LSB over the eight mismatch seeds on the circuit before Cs was drawn. On the model at ss_m20, each of 100 seeds calibrated with its noise on: at most 1.50 LSB at the eight inputs (one conversion each), met by 99 of 100 seeds at every corner
+     - unit tests pass (offset 0.49 LSB, gain +-0.11 %, a 1.0 LSB bow of both signs, large errors); transfer error at the eight inputs on transistors 0.5 (tt) to 1.5 LSB (ff_85) at the model's trims, on the extracted DAC and Cs, and 1.0 LSB at ss_85 and ff_85 with the first solve from the transistors' pass at nominal trims and both trims solved together (``signoff sim`` at commit f74f1da, design notes), and 0.5 to 1.0 LSB over the eight mismatch seeds, each calibrated on its own circuit (``make mismatch`` at commit 0c426d1, README). On the model at ss_m20, each of 100 seeds calibrated with its noise on: at most 1.50 LSB at the eight inputs (one conversion each), met by 99 of 100 seeds at every corner
 
 Review of the finished converter
 --------------------------------

@@ -113,23 +113,24 @@ constrained in `flow/prism_sar.sdc`, and times the routed block at ss (1.60 V, -
 
 ### Mismatch
 
-`make mismatch` converts at tt over eight fixed mismatch seeds, each calibrated on its own circuit.
-It was not run again for this circuit. Its last run, on the circuit of commit 08125bf (2026-12-20),
-before Cs was drawn and the DAC's switches were widened, gave:
+`make mismatch` converts at tt over eight fixed mismatch seeds, each calibrated on its own circuit in
+three passes on transistors. Its run at commit 0c426d1 on 2026-12-21 (`make mismatch JOBS=4`, the circuit
+above with the drawn Cs and the widened DAC switches) gave:
 
 | seed | vrefm | rcal | raw error (LSB) | code span (codes) | transfer error (LSB) |
 |---|---|---|---|---|---|
-| 1 | 13 | 4 | 23.75 | 1001.28 | 1.0 |
-| 2 | 14 | 5 | 21.75 | 999.15 | 0.5 |
-| 3 | 13 | 3 | 26.00 | 1000.00 | 0.5 |
-| 4 | 12 | 5 | 24.50 | 998.72 | 1.0 |
-| 5 | 14 | 6 | 19.50 | 1000.85 | 0.5 |
-| 6 | 12 | 6 | 22.50 | 999.41 | 0.5 |
-| 7 | 11 | 3 | 27.75 | 1000.85 | 0.5 |
-| 8 | 13 | 5 | 22.25 | 1000.43 | 1.0 |
+| 1 | 11 | 16 | 4.50 | 1000.00 | 1.0 |
+| 2 | 11 | 17 | 5.00 | 998.98 | 1.0 |
+| 3 | 15 | 14 | 4.25 | 1000.59 | 0.5 |
+| 4 | 14 | 15 | 3.25 | 1001.02 | 1.0 |
+| 5 | 14 | 17 | 2.50 | 1000.59 | 0.5 |
+| 6 | 10 | 16 | 6.50 | 1000.43 | 1.0 |
+| 7 | 12 | 13 | 9.75 | 999.32 | 1.0 |
+| 8 | 14 | 15 | 4.25 | 999.15 | 0.5 |
 
-Every seed calibrated, with a transfer error of at most 1.0 LSB. The raw errors and the low rcal carry
-the gain error of that circuit's schematic Cs against the extracted DAC.
+Every seed calibrated, with a transfer error of at most 1.0 LSB. That commit's calibration still rounded
+the gain on its own before the offset (design notes). The trims span vrefm 10 to 15 and rcal 13 to 17,
+at least 10 steps inside either end of their reach.
 
 ### CI time
 
