@@ -9,13 +9,13 @@ import re
 import subprocess
 
 from . import cdac_weights, circuit
+from .circuit import log_faults
 
 ROOT = circuit.ROOT
 BENCHES = ROOT / "benches"
 KIT_CELL_LIBRARY = re.compile(r"(?im)^\.include\s+\S*sky130_fd_sc_hd\.spice\s*$")
 HOLD_V = 0.9             # TOP's level in the channel's run
 FIGURE = re.compile(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+|nan|-?inf)\s*$")
-STEPPING = re.compile(r"(?i)\b(?:gmin|source) stepping (failed|completed)\b")
 
 
 @dataclasses.dataclass
@@ -76,26 +76,6 @@ def run(folder, name, text, netlist):
     for key, value in FIGURE.findall(body):
         figures.setdefault(key.lower(), []).append(float(value))
     return figures
-
-
-def log_faults(body, returncode=0):
-    """The lines of a block run's log that make its figures worthless; none for a good run.
-
-    ngspice may fail to find an operating point by one stepping method and then find it by the other, which is a
-    good run. Its last resort, a transient operating point, leaves latches and floating nodes wherever the ramp put
-    them, so it is refused, as is a log in which the last stepping method failed or no analysis ran."""
-    lines = body.split("\n")
-    faults = [line.strip() for line in lines if line.lower().startswith(("error", "fatal")) or "aborted" in line
-              or "Timestep too small" in line or "Transient op" in line
-              or ("failed" in line.lower() and not STEPPING.search(line))]
-    outcomes = [found[1].lower() for found in map(STEPPING.search, lines) if found]
-    if outcomes and outcomes[-1] == "failed":
-        faults.append("the operating point was not found: its last stepping method failed")
-    if "Doing analysis at TEMP" not in body:
-        faults.append("the log shows no analysis")
-    if returncode:
-        faults.append(f"ngspice exited with {returncode}")
-    return faults
 
 
 def one(figures, name, source):

@@ -50,6 +50,29 @@ class SimulationError(RuntimeError):
     pass
 
 
+STEPPING = re.compile(r"(?i)\b(?:gmin|source) stepping (failed|completed)\b")
+
+
+def log_faults(body, returncode=0):
+    """The lines of a block run's log that make its figures worthless; none for a good run.
+
+    ngspice may fail to find an operating point by one stepping method and then find it by the other, which is a
+    good run. Its last resort, a transient operating point, leaves latches and floating nodes wherever the ramp put
+    them, so it is refused, as is a log in which the last stepping method failed or no analysis ran."""
+    lines = body.split("\n")
+    faults = [line.strip() for line in lines if line.lower().startswith(("error", "fatal")) or "aborted" in line
+              or "Timestep too small" in line or "Transient op" in line
+              or ("failed" in line.lower() and not STEPPING.search(line))]
+    outcomes = [found[1].lower() for found in map(STEPPING.search, lines) if found]
+    if outcomes and outcomes[-1] == "failed":
+        faults.append("the operating point was not found: its last stepping method failed")
+    if "Doing analysis at TEMP" not in body:
+        faults.append("the log shows no analysis")
+    if returncode:
+        faults.append(f"ngspice exited with {returncode}")
+    return faults
+
+
 def build_logic(folder):
     """Compile the logic for the d_cosim bridge into folder; returns the file's name there."""
     target = pathlib.Path(folder) / "prism_sar.vvp"
@@ -261,8 +284,7 @@ def run(folder, text, name, netlist):
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     body = log.read_text(errors="replace")
-    bad = [line for line in body.split("\n") if line.lower().startswith(("error", "fatal")) or "aborted" in line
-           or "Timestep too small" in line]
-    if done.returncode or bad:
-        raise SimulationError(f"ngspice failed on {path}: {bad[:2] or done.returncode}")
+    faults = log_faults(body, done.returncode)
+    if faults:
+        raise SimulationError(f"ngspice failed on {path}: {faults[:2]}")
     return body
