@@ -129,3 +129,41 @@ def test_a_stepped_row_pixel_moves_after_the_sample():
     sample = circuit.FIRST_EDGE + circuit.FRAME + circuit.T_CLK
     assert levels[:3] == [0.05, 0.05, 4.05]
     assert sample < times[1] < sample + circuit.T_CLK + 1e-12
+
+
+def test_the_sign_off_flow_reports_every_figure_from_its_passes(monkeypatch, capsys):
+    """on_model_trims with passes and a model that act as a converter with a fixed offset and gain."""
+    from prism import convert
+    from prism.calibration import Trims
+
+    def transfer(volt, trims):
+        return int(12 + volt / 4.0e-3 - 3.0 + (trims.vrefm - 16) * -1.0 + 0.002 * (volt - 0.9) / 4.0e-3 * (trims.rcal - 16 - 1))
+
+    class Passes:
+        pads = [1.2999, 0.8999, 0.5001]
+
+        def convert(self, levels, trims, name=None):
+            return [transfer(v, trims) for v in levels]
+
+        def row(self, trims, pads):
+            assert pads == self.pads
+            return [transfer(v, trims) for v in convert.row_levels()], 0.4321
+
+    class Model:
+        def __init__(self, blocks, vrefm, rcal):
+            self.trims = Trims(vrefm, rcal)
+
+        def convert(self, levels):
+            return [transfer(v, self.trims) for v in levels]
+
+    monkeypatch.setattr(convert, "Converter", Model)
+    convert.on_model_trims(Passes(), lambda: object(), side_by_side=False)
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.split("\n") if " = " in line and not line.startswith("code ="))
+    for name in ("raw_error_lsb", "vrefm_trim", "rcal_trim", "code_span", "transfer_error_lsb", "channel_match_codes",
+                 "hold_droop_mv", "model_error_lsb"):
+        assert name in figures, name
+    assert float(figures["hold_droop_mv"]) == pytest.approx(0.4321)
+    assert int(figures["channel_match_codes"]) == 0
+    assert float(figures["model_error_lsb"]) == 0.0
+    assert out.count("code = ") == 16
