@@ -147,6 +147,95 @@ shows it.
      - the clean-clone ``.ci/run`` named below
      - ``make test`` 1689 s (28.2 minutes) on 8 cores and 179 CPU minutes, against 30 minutes and 190; SIGNOFF PASS for prism, prism_cdac and prism_cs; every figure the same as in the run before these last changes to the schedule
 
+Review of the drawn core and the column plan
+--------------------------------------------
+
+A review of the signed-off single channel (A to F) and a second round on the column's plan (DR-11 to
+DR-15, as the review names them) found the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 6 20 22 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Result
+   * - A
+     - no row read ``switch_ron``'s time constants, so the switches of before (2.64 ns, up to 3.46 ns at ss_85) would have passed, and a crossing not found printed 1 s
+     - medium
+     - project rows ``switch_tau_t`` and ``switch_tau_b`` hold both at most 2.5 ns at ss_m20 and ss_85, where slow devices, 1.62 V of drive and high capacitors meet; a crossing not found leaves the figure unprinted, and the row fails
+     - ``switch_ron`` in the sign-off at ss_m20 and ss_85
+     - @A@
+   * - B
+     - ``make mismatch`` stopped at seeds 6 and 7: ``top_reset`` forced source stepping, which failed, and ngspice fell back to a transient operating point
+     - medium
+     - the block-run decks leave gmin stepping on; a log is refused on the transient fallback, a last stepping method that failed, no analysis, an error or a failed measure; the whole-circuit passes use the same check
+     - unit tests of the log check; ``make mismatch``
+     - every seed's operating point found by gmin stepping (top_reset 32 to 44 s); all eight seeds finished
+   * - C
+     - the mismatch table was from the circuit of commit 08125bf, before Cs was drawn
+     - low
+     - ``make mismatch`` run again on today's circuit
+     - ``make mismatch JOBS=4`` at commit 0c426d1 (README)
+     - transfer error 0.5 to 1.0 LSB over the eight seeds, vrefm 10 to 15, rcal 13 to 17
+   * - D
+     - the correction step moved ff_85 from vrefm 12, rcal 17 to 13, 16 (1.0 to 1.5 LSB), and the model's first solve took vrefm 14 at ss_85 where the transistors give 13
+     - medium
+     - the solve takes both trims together, the pair with the smallest larger error at the two inputs; the first solve comes from the transistors' pass at nominal trims and the correction step adds only the model's change to their codes
+     - unit tests on the model's ff_85 codes; ``convert`` at ss_85 and ff_85 (commit f74f1da) and at every corner in the CI run below
+     - @D@
+   * - E
+     - a row after an idle spell starts from unloaded pads, up to 0.63 LSB from steady running at code 962 (ss_85), against 0.25 LSB of droop in the column's budget; the single channel's first frames read 3.95 V one code low at ss_85 and ff_85
+     - medium
+     - the logic converts a frame every 500 ns whenever CLK runs, so the pads' load never stops; the datasheet asks for the first row after a reset or a stopped clock to be discarded (8 us, four of the pads' time constants); the row pass starts from the pads' state at the end of the pass at nominal trims
+     - the row pass of ``convert`` at every corner; the model's droop lines
+     - @E@
+   * - F
+     - the plan read the half-LSB offset, the buffers' ports, Cs and the convert bench otherwise than the project
+     - low
+     - the plan was brought up to date; the rows left the pending list. The plan's bench table still says that the convert bench calibrates on the model, which D changed (pending list)
+     - reading the plan
+     - sections 1, 4 and 7 of the plan read as the project does, except the convert bench's first solve
+   * - DR-11
+     - in row scan SAMP stays low in frames 1 to 15, so a preset tied to SAMP is lost and every channel but the first reads 275 codes high
+     - high
+     - the acquisition term drives RST_TOP and UP = P in every frame; SAMP is that term gated by the frame's sampling
+     - logic testbench (UP = P from 11.5 to edge 1 in every frame of both modes); the fault ``sar_preset_on_samp``; the row pass
+     - @DR11@
+   * - DR-12
+     - the bridge's one output vector already carried 32 bits; the address and CH_ID would have hung every column deck
+     - high
+     - a second output port (ADDR, SAMP_ALL, CH_ID, VALID); d_cosim takes the ports in order, inputs first
+     - the row pass reads CH_ID back in every frame and fails on a wrong channel
+     - @DR12@
+   * - DR-13
+     - the column's benches cost several times the plan's estimate and skipped corners
+     - high
+     - the convert bench's last pass is a row at every corner, each test input on a near and a far channel; hold and crosstalk are make targets
+     - CI time with the row in (README)
+     - @DR13@
+   * - DR-14
+     - the transfer-error budget did not close for 16 channels
+     - high
+     - column terms resized (2.93 LSB in all); calibration on channel 0 only
+     - the row pass: transfer error over 16 conversions and ``channel_match`` at every corner
+     - @DR14@
+   * - DR-15
+     - TOP's reset residue and the pads' memory pass charge from channel k - 1 to channel k
+     - low
+     - both counted as crosstalk in the budget (0.1 LSB)
+     - ``make crosstalk``: mid-scale channels after neighbours at 0.05 V and 3.95 V in turn
+     - @DR15@
+   * - G
+     - with its pixel stepped by 4.0 V after the sample, channel 15's CS node moved 3.4 mV over its hold at ff_85 against 1.0 mV: S_SAMP's nfet, off with 4.0 V across it, leaks about 0.55 nA, which the plan's hold estimate (0.1 nA, S_CH alone) left out
+     - high
+     - none yet: a longer S_SAMP nfet or a T-switch with its middle node held, each weighed against the acquisition's Ron and the injection's bow (pending list)
+     - ``make hold`` at ff_85 and ss_85
+     - @G@
+
 Runs
 ----
 

@@ -18,8 +18,7 @@ from prism.linearity import dnl, inl  # noqa: E402
 from prism.spectrum import analyse  # noqa: E402
 
 CORNERS = ("tt", "ss_m20", "ss_85", "sf_m20", "ff_85")
-INPUT_LINE = re.compile(r"^input ([0-9.]+) V: code (\d+), error ([-+0-9.]+) LSB$", re.M)
-MODEL_LINE = re.compile(r"^input ([0-9.]+) V: transistors (\d+), model (\d+)$", re.M)
+ROW_LINE = re.compile(r"^channel +(\d+), input ([0-9.]+) V: code (\d+), error ([-+0-9.]+) LSB$", re.M)
 
 
 def small(figure, path):
@@ -31,15 +30,19 @@ def small(figure, path):
 
 def transfer_error(spec, run, out):
     figure, axes = plt.subplots(figsize=(6, 3.2))
-    for corner in CORNERS:
+    for index, corner in enumerate(CORNERS):
         log = spec / "convert" / corner / "command.log"
-        found = INPUT_LINE.findall(log.read_text())
-        if len(found) != 8:
-            raise SystemExit(f"{log}: expected eight test inputs, found {len(found)}")
-        axes.plot([float(v) for v, _, _ in found], [float(e) for _, _, e in found], "o-", label=corner)
+        found = ROW_LINE.findall(log.read_text())
+        if len(found) != 16:
+            raise SystemExit(f"{log}: expected the row's 16 conversions, found {len(found)}")
+        colour = f"C{index}"
+        for far, style in ((False, "o-"), (True, "x--")):
+            points = sorted((float(v), float(e)) for channel, v, _, e in found if (int(channel) >= 8) == far)
+            axes.plot([v for v, _ in points], [e for _, e in points], style, color=colour, ms=4, lw=0.8,
+                      label=corner if not far else None)
     axes.axhspan(-3, 3, color="0.92", zorder=0)
     axes.set(xlabel="input at PIX (V)", ylabel="error after calibration (LSB)", ylim=(-3.5, 3.5),
-             title=f"Transfer error, transistors with the extracted DAC and Cs ({run})")
+             title=f"Transfer error of the row pass, near channels solid, far dashed ({run})")
     axes.title.set_fontsize(8)
     axes.legend(fontsize=7, ncol=5, loc="lower center")
     axes.grid(alpha=0.3)

@@ -7,21 +7,26 @@ shares its charge with the 10 pF top plate of the capacitor DAC, so the 4.0 V sp
 reference span. Two 5-bit trims (vrefm for offset, rcal for gain) restore the full code span after a
 two-point calibration.
 
-The converter is hand-written SPICE on the sky130A kit, with synchronous SystemVerilog control on
-sky130_fd_sc_hd cells. Every analog block is simulated as transistors together with the logic.
+Sixteen channels share the line to the DAC. In row scan they sample a row of pixels at once and are
+converted in turn, one a frame; in single mode one channel, chosen by CHSEL, samples and is converted in
+every frame. The converter is hand-written SPICE on the sky130A kit, with synchronous SystemVerilog
+control on sky130_fd_sc_hd cells. Every analog block is simulated as transistors together with the logic.
 
 ## Block diagram
 
 ```
- PIX --[S_SAMP 5 V TG]-- CS (prism_cs, 98 Cu drawn) --[S_CH 5 V nfet]-- LINE (16-channel line, 15 off stubs) - TOP
-                                                                                                              |
-   prism_cdac (drawn): 512 Cu common-centroid in a dummy ring, bits 256..2 in halves, bit 1 whole -------------+
+ PIX0  --[S_SAMP 5 V TG]-- cs0  (prism_cs, 98 Cu drawn) --[S_CH 5 V nfet]--+ tap nearest the DAC
+ ...                                                                        | LINE (wire, 16 taps 60 um apart) -- TOP
+ PIX15 --[S_SAMP 5 V TG]-- cs15 (prism_cs, 98 Cu drawn) --[S_CH 5 V nfet]--+ far end                               |
+ prism_seq: non-overlap delays once a column, latched 4-to-16 select, each channel's SAMP and CH gated in kit gates  |
+                                                                                                                     |
+   prism_cdac (drawn): 512 Cu common-centroid in a dummy ring, bits 256..2 in halves, bit 1 whole --------------------+
    prism_cdac_sw: half A at VREFT unless DN, half B at VREFB unless UP; TOP reset to VREFM (5 V nfet)
-                                                                                                              |
    prism_comparator: preamp + StrongARM + SR latch, TOP against VREFM ---> CMP --> prism_sar (RTL)
  VREF14 -- prism_ladder -- 3 x prism_mux32 -- prism_refbuf_n/p (followers) -- Rs -- pads (1 nH, 50 mOhm, 100 nF)
                                               pads -- R_d -- on-chip VREFT, VREFB rails with C_on
- CLK 24 MHz -- prism_sar: SAMP CH RST_TOP CMP_EN UP[8:0] DN[8:0] --> CODE[9:0], VALID
+ CLK 24 MHz, SCAN, CHSEL[3:0] -- prism_sar: SAMP CH RST_TOP CMP_EN UP[8:0] DN[8:0] ADDR[3:0] SAMP_ALL
+                                 --> CODE[9:0], CH_ID[3:0], VALID
 ```
 
 ## Results
@@ -103,13 +108,22 @@ history.
 
 ### Logic
 
-`tb/prism_sar_tb.sv` converts 1418 inputs across the range, both ends and mid-scale included, through a
-charge-balance model of the DAC and comparator written in SystemVerilog, and checks every code and the
-frame's outputs on every half cycle. `tb/prism_sar_reset_tb.sv` starts from unknown inputs and counts
-outputs that stay unknown after reset, on the RTL and on the synthesised gate netlist. `flow/run.sh`
-takes prism_sar through the stock OpenROAD flow on sky130_fd_sc_hd at 24 MHz, with both clock edges
-constrained in `flow/prism_sar.sdc`, and times the routed block at ss (1.60 V, -40 C) and ff (1.95 V,
--40 C) with a 5 % derate.
+`prism_sar` runs one conversion a frame in either mode. An acquisition term, high from 11.5 to edge 1 of
+every frame, holds TOP's reset and the DAC's preset, and SAMP is that term gated by the frame's sampling
+(every frame in single mode, the row's last frame in row scan). ADDR, SAMP_ALL and the next mode are
+decided at 10.5 and change at 11.5; CH_ID is registered with CODE. RST_N is asserted at once and
+released through two falling-edge stages. The analog top decodes ADDR in prism_seq.
+
+`tb/prism_sar_tb.sv` drives the logic through a charge-balance model of the DAC, the comparator and
+sixteen channels, each with its own input, written in SystemVerilog. It checks every code, CH_ID, the
+preset in every acquisition, SAMP against CH on every half cycle, a change of SCAN at every frame of a
+row, CHSEL changes in every frame, and reset releases at 14 points across a clock period.
+`tb/prism_sar_reset_tb.sv` starts from unknown inputs and counts outputs that stay unknown after reset,
+on the RTL and on the synthesised gate netlist. `flow/run.sh` takes prism_sar through the stock OpenROAD
+flow on sky130_fd_sc_hd at 24 MHz, with both clock edges constrained in `flow/prism_sar.sdc`, times the
+routed block at ss (1.60 V, -40 C) and ff (1.95 V, -40 C) with a 5 % derate, and writes each output's
+clock-to-output delay at ss, ff and tt. The whole-circuit benches delay each output of the logic by that
+figure at their corner, in XSPICE buffers between the bridge and the analog top.
 
 ### Mismatch
 
@@ -165,6 +179,8 @@ Other targets:
 | `make plots RUN=...` | redraws the datasheet's curves from a finished `make test`, naming the run |
 | `make layout` | draws the capacitor DAC and the sampling capacitor into `build/layout/` and redraws `layout/prism_cdac.png` and `layout/prism_cs.png` |
 | `make mismatch` | the convert bench at tt over eight fixed mismatch seeds, each calibrated on its own circuit, one run a core |
+| `make hold` | rows in row scan at ss_85 and ff_85 with channel 15 at 0.05 V and at 3.95 V and its pixel stepped by 4.0 V after the sample: its code and its CS node's move |
+| `make crosstalk` | a row at ss_85 and ff_85 with mid-scale channels between neighbours at 0.05 V and 3.95 V in turn: their codes and TOP's residue before each share |
 | `make crossed` | each block's shortest bench at the crossed corners of `review/crossed.toml` |
 | `make review` | the design-review benches |
 
@@ -182,14 +198,15 @@ the pending list `signoff/pending`, which CI prints.
 
 | pin | direction | level | function |
 |---|---|---|---|
-| PIX | in | 0 to 4.0 V | pixel voltage, sampled at edge 1 of each frame |
+| PIX0 .. PIX15 | in | 0 to 4.0 V | pixel voltages, one a channel, sampled at edge 1 of their frame |
 | CLK | in | VDD | 24 MHz clock, 12 cycles a conversion |
-| RST_N | in | VDD | asynchronous reset of the logic, active low |
+| RST_N | in | VDD | reset of the logic, active low, synchronised inside |
+| SCAN, CHSEL[3:0] | in | VDD | row scan (SCAN = 1), or single mode on channel CHSEL |
 | TRIM_VREFM[4:0] | in | VDD | offset trim, 1 LSB a step, 16 nominal |
 | TRIM_RCAL[4:0] | in | VDD | gain trim, 0.25 % a step, 16 nominal |
 | VREF14 | in | 1.4 V | reference for the ladder and the bias, source impedance at most 100 Ohm |
 | PADT, PADM, PADB | out | 1.3, 0.9, 0.5 V | reference pads, each with 100 nF to VSS off chip |
-| CODE[9:0], VALID | out | VDD | result, registered at edge 11.5 of the frame, VALID high for one cycle |
+| CODE[9:0], CH_ID[3:0], VALID | out | VDD | result and its channel, registered at edge 11.5 of the frame, VALID high for one cycle |
 | VDD | supply | 1.62 to 1.98 V | core |
 | VDDH | supply | 4.5 to 5.5 V | 5 V front end and level shifters |
 | VSS | supply | 0 V | ground |

@@ -8,6 +8,11 @@ midpoint, a preamplifier and StrongARM latch compare the top plate with VREFM, a
 runs one conversion in 12 cycles of a 24 MHz clock. Two 5-bit trims restore the offset and the gain
 after a two-point calibration.
 
+Sixteen such channels share one line to the DAC, so that a row of pixels is sampled at once and
+converted in turn (row scan), or one channel is sampled and converted in every frame (single mode).
+Each channel has its own sampling switch, its own drawn sampling capacitor and its own share switch on
+the line; the DAC, the comparator, the references and the logic serve all sixteen.
+
 Every figure below names its source: the model (Python, on block simulations of the same corner), the
 schematic, transistors (the whole converter in ngspice with its logic), or the extracted layout (the
 drawn capacitor DAC and sampling capacitor, extracted by Magic). Unless a line says otherwise, every
@@ -18,23 +23,43 @@ configurations over their corners.
 
 | pin | direction | level | function |
 |---|---|---|---|
-| PIX | in | 0 to 4.0 V | pixel voltage, sampled at edge 1 of each frame |
-| VOFF | in | 0 to 4.0 V | far side of the 15 other channels' switches on the shared line |
+| PIX0 .. PIX15 | in | 0 to 4.0 V | pixel voltages, one a channel; channel 0 sits nearest the DAC on the shared line and channel 15 at its far end |
 | CLK | in | VDD | 24 MHz clock, 12 cycles a conversion |
-| RST_N | in | VDD | reset of the logic, active low, asserted asynchronously and released from a register on the rising edge of CLK |
+| RST_N | in | VDD | reset of the logic, active low; asserted at once and released inside through two falling-edge stages |
+| SCAN | in | VDD | 0 for single mode, 1 for row scan |
+| CHSEL[3:0] | in | VDD | the channel of single mode |
 | TRIM_VREFM[4:0] | in | VDD | offset trim, 4.0 mV (1 LSB) a step, 16 nominal |
 | TRIM_RCAL[4:0] | in | VDD | gain trim, 0.25 % a step, 16 nominal |
 | VREF14 | in | 1.4 V | reference for the ladder and the bias, source impedance at most 100 Ohm |
 | PADT, PADM, PADB | out | 1.3, 0.9, 0.5 V | reference pads, each with 100 nF to VSS off chip (1 nH and 50 mOhm allowed) |
 | CODE[9:0] | out | VDD | result of the last frame, registered at edge 11.5 |
+| CH_ID[3:0] | out | VDD | the channel that CODE belongs to, registered with it |
 | VALID | out | VDD | high for one cycle from edge 11.5 when CODE is new |
 | VDD | supply | 1.62 to 1.98 V | core, logic, comparator and references |
 | VDDH | supply | 4.5 to 5.5 V | 5 V front end and level shifters |
 | VSS | supply | 0 V | ground and substrate |
 
-The reset release is not synchronised inside the block. A release within 4 ns of a clock edge can
-split the logic's registers across that edge and spoil the first frame, so RST_N must come from a
-register on CLK.
+SCAN and CHSEL pass through one register on the falling edge. The logic decides the next frame at edge
+10.5 from the values that they had at 9.5, so a change after 9.5 takes effect a frame later.
+
+## Modes
+
+| mode | pins | what a frame does |
+|---|---|---|
+| single | SCAN = 0, CHSEL[3:0] | channel CHSEL samples from 11.5 of the frame before to edge 1 and is converted; the other 15 hold |
+| row scan | SCAN = 1 | a row is 16 frames (8 us): all 16 channels sample together from 11.5 of the row's last frame to edge 1 of its frame 0, and frame k converts channel k |
+
+A row always runs to its 16th frame, whatever SCAN and CHSEL do, and the next row starts only behind an
+acquisition of all 16 channels. Entering row scan from single mode costs no frame, because the last
+single frame's acquisition samples all 16. After a reset the first frame converts channel 0, which
+samples while RST_N is low, and row scan starts behind it. Channel k holds its sample for k frames in
+a row, channel 15 for 7.5 us.
+
+The converter runs a frame every 500 ns while CLK runs, whether or not its codes are read, so the
+DAC's load on the reference pads never stops. The pads recover with about 20 Ohm and 100 nF (1.8 to
+2.2 us). After a reset or after CLK has stopped, the first row (8 us, four time constants) must be
+discarded: it starts from unloaded pads, which put the edge of code 962 up to 0.63 LSB away from a row
+in steady running (ss_85), and one row leaves about 0.01 LSB of that.
 
 ## Operating conditions
 
@@ -55,15 +80,21 @@ lists under DR-7.
 
 ## Conversion frame
 
-A frame is 12 clock cycles (500 ns). Edges are counted from the frame's first rising edge 0.
+A frame is 12 clock cycles (500 ns). Edges are counted from the frame's first rising edge 0. Every
+action of the logic reaches the analog blocks its clock-to-output later (at most 3.3 ns at the slow
+corner of the routed logic).
 
 | edge | action |
 |---|---|
-| 11.5 of the frame before | CODE and VALID registered; CH off; TOP reset to VREFM; bits 256, 16, 2 and 1 set to VREFT (the preset) and the rest to the midpoint; SAMP on |
+| 11.5 of the frame before | CODE, CH_ID and VALID registered; CH off; TOP reset to VREFM; bits 256, 16, 2 and 1 set to VREFT (the preset) and the rest to the midpoint, in every frame; the channel address moves; SAMP on for the sampling channels once CH is off |
 | 0.5 | TOP reset off |
-| 1 | preset released to the midpoint; SAMP off, which is the sampling instant after about 62 ns of acquisition |
-| 1 + 4 to 8 ns | CH on, after a delay in the channel that keeps SAMP and CH apart (3.9 to 7.5 ns over the corners in the channel bench, design review DR-2) |
+| 1 | preset released to the midpoint; SAMP off, which is the sampling instant after about 60 ns of acquisition |
+| 1 + 4 to 9 ns | CH of the frame's channel on, after the column's sequencer has seen SAMP low (3.9 to 7.4 ns over the corners at a channel change in the channel bench) |
 | 2 to 11 | one decision on each rising edge; the logic registers it at the following falling edge and moves that bit's capacitor |
+
+The column's sequencer holds the non-overlap delays once, latches the channel address while CH is low,
+and gates each channel's SAMP and CH with its select in kit gates, so no channel sees a request while
+the address moves.
 
 The ideal transfer puts 0 V at the middle of code 12 and 4.0 V at the middle of code 1012, 4.000 mV a
 code. The eight test inputs are 0.050, 0.600, 1.150, 1.700, 2.300, 2.850, 3.400 and 3.950 V. Because
@@ -73,7 +104,9 @@ half an LSB of that offset.
 
 ## Calibration
 
-The two trims are set once for each part, at its temperature and supplies:
+The two trims are set once for each part, at its temperature and supplies, on channel 0 in single mode,
+and every channel converts at those trims. Run the calibration in steady running, after the first row
+has been discarded:
 
 1. Set both trims to 16 and convert 0.200 V and 3.800 V, each at four levels a quarter LSB apart
    (for example 0.1985, 0.1995, 0.2005 and 0.2015 V), and take the mean code of each. Alternate the two
@@ -91,8 +124,25 @@ its own then moves rcal one way in the first solve and back in the second, and v
 `make calibrate CORNER=...` runs this procedure on the model, and `make typical` and `make convert`
 on the transistor circuit. The sign-off's convert bench takes the first solve from its pass on
 transistors at nominal trims and makes the correction step on the model, whose change from nominal
-trims to the first solve's is added to the transistors' codes. It then converts the eight test inputs
-on transistors at the final trims.
+trims to the first solve's is added to the transistors' codes. It then converts one row on transistors
+at the final trims, each test input on a channel near the DAC (channel i) and on one toward the line's
+far end (channel 15 - i), starting from the pads' state at the end of the pass at nominal trims.
+
+The transfer-error budget of the column, in LSB at PIX (the limit is 3 LSB):
+
+| term | budget | what holds it |
+|---|---|---|
+| offset after calibration | 0.6 | vrefm in whole LSB, four levels a calibration input |
+| gain after calibration | 0.73 | rcal in 0.25 % steps, at the outermost test inputs |
+| INL against the two-point line | 0.6 | the model's worst, 0.598 LSB (sf_m20) |
+| reference droop | 0.25 | steady running; the first row after an idle spell discarded |
+| hold droop | 0.25 | channel 15's CS node over 7.5 us (1.0 mV) |
+| crosstalk | 0.1 | TOP's reset residue and the pads' memory |
+| channel to channel | 0.4 | S_SAMP's and S_CH's injection mismatch, Cs mismatch |
+| sum | 2.93 | |
+
+The hold-droop term holds while a channel's pixel stays where it was sampled. A pixel moved by 4.0 V
+during the hold breaks it at ff_85 (Open items).
 
 ## Results
 

@@ -198,6 +198,40 @@ The transfer error at the eight inputs on transistors, before (the CI run named 
 
 At ss_85 the eight errors now average +0.38 LSB. The code span was 999.57 codes at ss_85 and 998.72 codes at ff_85, and the model gave the transistors' eight codes at both corners. tt, ss_m20 and sf_m20 were not run with the new flow.
 
+## The column's address latch held its own input
+
+- Symptom: the first prism_seq named its latch outputs a0 .. a3, beside the latch inputs A0 .. A3.
+- Cause: SPICE names are case-blind, so each latch's input and output were one net, and the address went
+  to the decoder without the latch.
+- Fix: the outputs are named held0 .. held3. The runs made on the first version had the address tied to
+  a constant, so each of them selected the channel that it meant to.
+
+## The logic's delays ran time backwards in the bridge
+
+- Symptom: with each output of the logic delayed inside Icarus by its routed clock-to-output time, a
+  pass at nominal trims at tt ran to its end with 88 lines of "Error: time reversal (1.486e-09 ->
+  1.463e-09) in Icarus Shim VPI!", the first at RST_TOP's delay after time zero. A three-frame row had
+  shown 36 of them.
+- Cause: ngspice rejects a time step that overshoots and retries a shorter one, while Icarus has already
+  moved on to the delayed event and cannot step back.
+- Fix: the wrapper passes the outputs at once, and the deck delays each one in an XSPICE buffer, whose
+  event queue steps back with the analog solver. Each buffer has the flow's clock-to-output time of its
+  output at the corner's library (ss for ss_m20, ss_85 and sf_m20, ff for ff_85, tt for tt). The bridge's
+  own delay, 1 ns on every output until then, is cut to 10 ps. At the slow library UP now moves 3.44 ns
+  after the falling clock edge (3.335 ns from the flow, the rest in the bridge and the clock buffer).
+  Whole-circuit passes now refuse their log on the same lines as the block runs, errors included.
+
+## The column doubled the cost of a frame
+
+- Symptom: the pass at nominal trims took 1571 s at tt on a machine loaded with six or seven runs, against
+  447 s on an idle core and up to 657 s under load for the single channel, at the same codes.
+- Cause: the column has 1888 MOS against about 920. prism_seq holds 750 of them (the two delay chains
+  176, the address latches 106, the decoder 160, the 32 channel gates 288), and the 15 added channels 450.
+  Device evaluation was three quarters of a pass before.
+- Fix: none in the circuit, since every block is simulated as transistors. The row pass is 17 frames, so
+  a corner's convert bench now runs 25 frames of the column in place of 16 frames of the single channel.
+  The benches' time-outs were raised (convert 150 minutes, model 60, power 90).
+
 ## Trim reach against four sigma of offset and gain
 
 This entry is a check rather than a failure. The trims must take out the systematic error that the calibration finds at each corner plus four sigma of the random part.
