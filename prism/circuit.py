@@ -39,6 +39,7 @@ CLOCK_TO_OUTPUT_NS = {
     "typical": {"samp": 1.505, "ch": 1.560, "rst_top": 1.486, "cmp_en": 1.347, "up": 1.568, "dn": 1.350, "code": 1.318,
                 "addr": 1.512, "samp_all": 1.334, "ch_id": 1.299, "valid": 1.265},
 }
+COSIM_DELAY_NS = 1.0     # d_cosim's own delay on every output, its default
 LIBRARY_OF_PROCESS = {"tt": "typical", "ff": "fast", "ss": "slow", "sf": "slow", "fs": "slow"}
 OUTPUT_GROUP = {"samp": "samp", "ch": "ch", "rst_top": "rst_top", "cmp_en": "cmp_en", "all": "samp_all",
                 **{f"up{k}": "up" for k in range(9)}, **{f"dn{k}": "dn" for k in range(9)},
@@ -120,14 +121,16 @@ def read_times(count):
 
 
 def logic_delays(process):
-    """XSPICE buffers that delay each output of the logic by its routed clock-to-output time at this process corner,
-    from d_NAME to d_NAME_late; one model a group of outputs."""
+    """XSPICE buffers from d_NAME to d_NAME_late, one model a group of outputs, that bring each output of the logic
+    to its routed clock-to-output time at this process corner, on top of the bridge's own delay. Where the flow's
+    time is shorter than the bridge's (the fast library), the output comes at the bridge's delay, a little late."""
     library = LIBRARY_OF_PROCESS.get(process)
     if library is None:
         raise SimulationError(f"no clock-to-output delays for process {process!r}")
     lines = []
     for group, ns in CLOCK_TO_OUTPUT_NS[library].items():
-        lines.append(f".model tco_{group} d_buffer(rise_delay={ns:.3f}n fall_delay={ns:.3f}n input_load=1f)")
+        extra = max(ns - COSIM_DELAY_NS, 0.001)
+        lines.append(f".model tco_{group} d_buffer(rise_delay={extra:.3f}n fall_delay={extra:.3f}n input_load=1f)")
     for name in LOGIC_TO_ANALOG + READ_BACK:
         lines.append(f"ADLY_{name} d_{name} d_{name}_late tco_{OUTPUT_GROUP[name]}")
     return lines
@@ -194,8 +197,9 @@ def deck(header, netlist, levels, vrefm, rcal, vvp, title="convert", extra_save=
         "AIN [chsel chsel chsel chsel scan cmp rstsrc clk] [" + " ".join("d_" + n for n in COSIM_IN) + "] tologic",
         ".model tologic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p)",
         f"ASAR [{' '.join('d_' + n for n in COSIM_IN)}] [{' '.join('d_' + n for n in COSIM_OUT)}] sar",
-        f'.model sar d_cosim simulation="ivlng" sim_args=["./{vvp}"] delay=10p',
-        "* the routed block's clock-to-output delays, in place of d_cosim's default of 1 ns on every output",
+        "* d_cosim keeps its own 1 ns delay: with 10 ps the Icarus shim reported time reversals after rejected steps",
+        f'.model sar d_cosim simulation="ivlng" sim_args=["./{vvp}"] delay={COSIM_DELAY_NS:g}n',
+        "* the rest of the routed block's clock-to-output delays",
         *logic_delays(process),
         f"AOUT [{' '.join('d_' + n + '_late' for n in LOGIC_TO_ANALOG + READ_BACK)}] "
         f"[{' '.join('l_' + n for n in LOGIC_TO_ANALOG + READ_BACK)}] fromlogic",

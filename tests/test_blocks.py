@@ -132,7 +132,7 @@ def test_row_deck_scans_and_holds_every_pixel():
     assert "VSCAN scan 0 {vdd}" in text
     assert all(f"VPIX{k} pixsrc{k} 0 {levels[k]:.6f}" in text for k in range(16))
     assert ".ic v(capt)=1.299900 v(capm)=0.899900 v(capb)=0.500100" in text
-    assert ".model tco_up d_buffer(rise_delay=3.335n fall_delay=3.335n input_load=1f)" in text
+    assert ".model tco_up d_buffer(rise_delay=2.335n fall_delay=2.335n input_load=1f)" in text
     assert "ADLY_up8 d_up8 d_up8_late tco_up" in text
     with pytest.raises(circuit.SimulationError):
         circuit.deck("/header.spice", "/cells.spice", [], 16, 16, "prism_sar.vvp", row=levels[:15], process="tt")

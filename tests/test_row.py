@@ -102,10 +102,11 @@ def test_pads_are_the_last_row(tmp_path):
 
 def test_logic_delays_follow_the_process_and_an_unknown_one_fails():
     slow, fast = circuit.logic_delays("ss"), circuit.logic_delays("ff")
-    assert ".model tco_up d_buffer(rise_delay=3.335n fall_delay=3.335n input_load=1f)" in slow
-    assert ".model tco_up d_buffer(rise_delay=1.060n fall_delay=1.060n input_load=1f)" in fast
+    assert ".model tco_up d_buffer(rise_delay=2.335n fall_delay=2.335n input_load=1f)" in slow
+    assert ".model tco_up d_buffer(rise_delay=0.060n fall_delay=0.060n input_load=1f)" in fast
     assert circuit.logic_delays("sf") == slow
-    assert ".model tco_dn d_buffer(rise_delay=1.350n fall_delay=1.350n input_load=1f)" in circuit.logic_delays("tt")
+    assert ".model tco_dn d_buffer(rise_delay=0.350n fall_delay=0.350n input_load=1f)" in circuit.logic_delays("tt")
+    assert ".model tco_valid d_buffer(rise_delay=0.001n fall_delay=0.001n input_load=1f)" in fast
     delayed = [line.split()[1] for line in slow if line.startswith("ADLY_")]
     assert sorted(delayed) == sorted(f"d_{name}" for name in circuit.LOGIC_TO_ANALOG + circuit.READ_BACK)
     with pytest.raises(SimulationError):

@@ -215,11 +215,15 @@ At ss_85 the eight errors now average +0.38 LSB. The code span was 999.57 codes 
 - Cause: ngspice rejects a time step that overshoots and retries a shorter one, while Icarus has already
   moved on to the delayed event and cannot step back.
 - Fix: the wrapper passes the outputs at once, and the deck delays each one in an XSPICE buffer, whose
-  event queue steps back with the analog solver. Each buffer has the flow's clock-to-output time of its
-  output at the corner's library (ss for ss_m20, ss_85 and sf_m20, ff for ff_85, tt for tt). The bridge's
-  own delay, 1 ns on every output until then, is cut to 10 ps. At the slow library UP now moves 3.44 ns
-  after the falling clock edge (3.335 ns from the flow, the rest in the bridge and the clock buffer).
-  Whole-circuit passes now refuse their log on the same lines as the block runs, errors included.
+  event queue steps back with the analog solver. The bridge keeps its own delay of 1 ns on every output,
+  and each buffer adds the rest of the flow's clock-to-output time of its output at the corner's library
+  (ss for ss_m20, ss_85 and sf_m20, ff for ff_85, tt for tt). At the fast library the flow's times are
+  0.89 to 1.06 ns, so those outputs come at the bridge's 1 ns, up to 0.12 ns late. A first try cut the
+  bridge's delay to 10 ps and put the whole time in the buffers: a two-frame deck ran clean with UP 3.44 ns
+  after the falling edge at the slow library, but the CI run of commit a2b5f76 stopped at four corners
+  of five with the same time reversals in the pass at nominal trims. With the bridge at 1 ns no pass has
+  shown one. Whole-circuit passes now refuse their log on the same lines as the block runs, errors
+  included.
 
 ## The column doubled the cost of a frame
 
