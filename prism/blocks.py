@@ -67,7 +67,9 @@ def run(folder, name, text, netlist):
     path.write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        # Block runs yield to the whole-circuit passes, which are the sign-off's long path
+        done = subprocess.run(["nice", "-n", "10", "ngspice", "-b", path.name], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT)
     body = log.read_text(errors="replace")
     faults = log_faults(body, done.returncode)
     if faults:
