@@ -168,7 +168,7 @@ DR-15, as the review names them) found the following.
      - medium
      - project rows ``switch_tau_t`` and ``switch_tau_b`` hold both at most 2.5 ns at ss_m20 and ss_85, where slow devices, 1.62 V of drive and high capacitors meet; a crossing not found leaves the figure unprinted, and the row fails
      - ``switch_ron`` in the sign-off at ss_m20 and ss_85
-     - @A@
+     - switch_tau_t 2.17 ns and switch_tau_b 2.14 ns at ss_85, 1.88 and 1.82 ns at ss_m20 (CI run of commit e84617e); a copy of the deck with bit 32's crossing made unreachable printed no figure for it, and the row was not measured, so it fails
    * - B
      - ``make mismatch`` stopped at seeds 6 and 7: ``top_reset`` forced source stepping, which failed, and ngspice fell back to a transient operating point
      - medium
@@ -186,13 +186,13 @@ DR-15, as the review names them) found the following.
      - medium
      - the solve takes both trims together, the pair with the smallest larger error at the two inputs; the first solve comes from the transistors' pass at nominal trims and the correction step adds only the model's change to their codes
      - unit tests on the model's ff_85 codes; ``convert`` at ss_85 and ff_85 (commit f74f1da) and at every corner in the CI run below
-     - @D@
+     - trims vrefm 12 to 14 and rcal 15 to 17, the circuit's first solve the same as the model's own at every corner; ff_85 now at 12, 17; transfer error over the row's 16 conversions 1.0 LSB at every corner (CI run of commit e84617e), against 0.5 to 1.5 LSB over the single channel's eight before (CI run of commit 3eccd0d); at ss_85 and ff_85 on the single channel 1.0 LSB at both (design notes)
    * - E
      - a row after an idle spell starts from unloaded pads, up to 0.63 LSB from steady running at code 962 (ss_85), against 0.25 LSB of droop in the column's budget; the single channel's first frames read 3.95 V one code low at ss_85 and ff_85
      - medium
      - the logic converts a frame every 500 ns whenever CLK runs, so the pads' load never stops; the datasheet asks for the first row after a reset or a stopped clock to be discarded (8 us, four of the pads' time constants); the row pass starts from the pads' state at the end of the pass at nominal trims
      - the row pass of ``convert`` at every corner; the model's droop lines
-     - @E@
+     - the pads start the row where the pass at nominal trims left them (VREFT 1.2987 to 1.2989 V, VREFM 0.8994 to 0.8996 V, VREFB 0.4989 to 0.4999 V over the corners); 3.95 V reads the same code on its near and far channel, or codes one apart, at every corner, with 16 frames between them
    * - F
      - the plan read the half-LSB offset, the buffers' ports, Cs and the convert bench otherwise than the project
      - low
@@ -204,25 +204,25 @@ DR-15, as the review names them) found the following.
      - high
      - the acquisition term drives RST_TOP and UP = P in every frame; SAMP is that term gated by the frame's sampling
      - logic testbench (UP = P from 11.5 to edge 1 in every frame of both modes); the fault ``sar_preset_on_samp``; the row pass
-     - @DR11@
+     - logic bench 0 failures over 1886 conversions in 32 rows and 15 resets; the fault gives 1711 failures and is caught; in the row pass every channel but the first reads within 1.0 LSB at every corner
    * - DR-12
      - the bridge's one output vector already carried 32 bits; the address and CH_ID would have hung every column deck
      - high
      - a second output port (ADDR, SAMP_ALL, CH_ID, VALID); d_cosim takes the ports in order, inputs first
      - the row pass reads CH_ID back in every frame and fails on a wrong channel
-     - @DR12@
+     - the row pass ran at every corner, and every frame's CH_ID named the channel asked for
    * - DR-13
      - the column's benches cost several times the plan's estimate and skipped corners
      - high
      - the convert bench's last pass is a row at every corner, each test input on a near and a far channel; hold and crosstalk are make targets
      - CI time with the row in (README)
-     - @DR13@
+     - the row is in the sign-off at every corner; CI time and CPU time in the README; the two sweeps are make targets
    * - DR-14
      - the transfer-error budget did not close for 16 channels
      - high
      - column terms resized (2.93 LSB in all); calibration on channel 0 only
      - the row pass: transfer error over 16 conversions and ``channel_match`` at every corner
-     - @DR14@
+     - transfer error 1.0 LSB over 16 conversions and near against far channel 1 code at every corner (CI run of commit e84617e); the budget holds while the pixels stay still, see G
    * - DR-15
      - TOP's reset residue and the pads' memory pass charge from channel k - 1 to channel k
      - low

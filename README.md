@@ -31,35 +31,59 @@ control on sky130_fd_sc_hd cells. Every analog block is simulated as transistors
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 3eccd0d on 2026-12-20 (`make test`, which
-runs `signoff run` on the three configurations in `signoff/`; verdict SIGNOFF PASS for prism, prism_cdac
-and prism_cs). The capacitor DAC and the sampling capacitor are drawn (`make layout`), and every
-whole-circuit figure below was simulated on their Magic extractions. The other blocks were simulated from
-their schematics with estimated wire loads. The logic ran in Icarus through ngspice's bridge, except in
-the power bench, where it ran as sky130_fd_sc_hd transistors. The model ran on block simulations of the
-same corner, described in the datasheet (`doc/datasheet.md`), which has every figure and the curves.
+The figures below come from one run of `.ci/run` on a clean clone of commit e84617e on 2026-12-21 (`make test`, which
+runs `signoff run` on the three configurations in `signoff/`; verdict @VERDICT@). The capacitor DAC and
+every channel's sampling capacitor are drawn (`make layout`), and every whole-circuit figure below was
+simulated on their Magic extractions, with all sixteen channels of the column. The other blocks were
+simulated from their schematics with estimated wire loads. The logic ran in Icarus through ngspice's
+bridge, each output delayed by its routed clock-to-output time at the corner, except in the power bench,
+where it ran as sky130_fd_sc_hd transistors. The model ran on block simulations of the same corner,
+described in the datasheet (`doc/datasheet.md`), which has every figure and the curves.
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| code span for 0 to 4.0 V, after calibration | at least 980 codes | 999.4 to 1001.6 codes | tt | transistors, extracted DAC and Cs |
-| transfer error at the eight inputs, after calibration | within +-3 LSB | 0.5 to 1.5 LSB | ff_85 | transistors, extracted DAC and Cs |
-| raw error at the calibration inputs, nominal trims | at most 16 LSB | 3.5 to 4.5 LSB | ss_m20, ss_85 | transistors, extracted DAC and Cs |
-| model against transistors at the eight inputs, same trims | within +-1.5 LSB | 0 to 1 code | ss_85, sf_m20, ff_85 | model and transistors |
-| \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.501 to 0.540 LSB, no missing code | ff_85 | model |
-| SNDR, 97.17 kHz full-range sine, met by 99 of 100 seeds | at least 55 dB | 58.28 to 59.42 dB | ff_85 | model |
-| SNDR (stretch) | at least 58 dB | met, 58.28 dB at worst | ff_85 | model |
-| \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.420 to 0.598 LSB, missed at sf_m20 and ff_85 | sf_m20 | model |
+| code span for 0 to 4.0 V, after calibration, 16 conversions of one row | at least 980 codes | 998.94 to 1000.51 codes | tt, ff_85 | transistors, extracted DAC and Cs |
+| transfer error at the eight inputs, each on a near and a far channel | within +-3 LSB | 1.0 LSB at every corner | | transistors, extracted DAC and Cs |
+| raw error at the calibration inputs, nominal trims, channel 0 | at most 16 LSB | 3.5 to 4.5 LSB | ss_m20, ss_85 | transistors, extracted DAC and Cs |
+| model against the near channels' codes, same trims | within +-1.5 LSB | 1 code at every corner | | model and transistors |
+| near against far channel, same input (project row) | at most 1 code | 1 code at every corner | | transistors |
+| channel 15's CS node over its 7.5 us hold (project row) | at most 1.0 mV | 0.014 to 0.385 mV | ff_85 | transistors, extracted Cs |
+| \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.507 to 0.554 LSB, no missing code | tt | model |
+| SNDR, 97.17 kHz full-range sine, met by 99 of 100 seeds | at least 55 dB | 58.32 to 59.39 dB | ff_85 | model |
+| SNDR (stretch) | at least 58 dB | met, 58.32 dB at worst | ff_85 | model |
+| \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.420 to 0.595 LSB, missed at sf_m20 and ff_85 | sf_m20 | model |
 | phase margin of the reference buffers, fed through the ladder and muxes | at least 55 deg | 64.6 to 79.5 deg | ss_85 | transistors |
 | comparator decision at 0.16 mV overdrive | at most 12 ns | 0.47 to 1.76 ns | ss_85 | schematic |
-| power from VDD and VDDH at 2 MS/s | at most 2.4 mW | 0.960 mW | tt only | transistors, logic as cells |
+| DAC switches' time constant, bits 256 to 16 (project rows, ss_m20 and ss_85) | at most 2.5 ns | 1.88 ns (ss_m20), 2.17 ns (ss_85) | ss_85 | transistors, extracted DAC |
+| power from VDD and VDDH at 2 MS/s, single mode | at most 2.4 mW | 0.972 mW | tt only | transistors, logic as cells |
 | comparator noise (estimate from .noise) | at most 250 uV (stretch) | 113 to 163 uV rms | ff_85 | schematic |
 | DAC DNL from the extracted weights, no mismatch | at most 0.8 LSB | 0.046 to 0.064 LSB | ff_85 | extracted layout |
 | drawn Cs in units of the drawn DAC's unit (project row) | 98.5 to 99.5 | 98.72 to 99.01 | ss_m20 | extracted layout |
 | area of the drawn DAC and of Cs | reported | 16,422 and 3,226 um2 | | layout |
-| comparator offset before trim, sigma of 30 samples | reported | 1.05 mV | tt | schematic, mismatch |
-| reference buffers' input offset, sigma of 30 samples | reported | 1.98, 1.80, 3.85 mV (VREFT, VREFM, VREFB) | tt | schematic, mismatch |
-| logic testbench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | | RTL, gate netlist |
-| routing violations, setup and hold slack at 24 MHz, 5 % derate | 0, at least 0, at least 0 | 0, 0.298 ns, 0.155 ns | slow, fast | routed logic |
+| comparator offset before trim, sigma of 30 samples | reported | @CMPOFF@ | tt | schematic, mismatch |
+| reference buffers' input offset, sigma of 30 samples | reported | @REFOFF@ (VREFT, VREFM, VREFB) | tt | schematic, mismatch |
+| logic testbench failures, unknown outputs after reset | 0 and 0 | 0 and 0 (1886 conversions in 32 rows and 15 resets) | | RTL, gate netlist |
+| routing violations, setup and hold slack at 24 MHz, 5 % derate | 0, at least 0, at least 0 | 0, 0.165 ns, 0.151 ns | slow, fast | routed logic |
+
+### Column
+
+The convert bench's last pass is one row in row scan at the trims calibrated on channel 0 in single
+mode. Test input i sits on channel i, near the DAC, and on channel 15 - i, toward the line's far end, so
+the far channel of each pair holds longer. The row starts from the pads' state at the end of the pass
+at nominal trims, which is their state in steady running. At tt (vrefm 13, rcal 16) the row gave:
+
+| channel | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| input (V) | 0.050 | 0.600 | 1.150 | 1.700 | 2.300 | 2.850 | 3.400 | 3.950 | 3.950 | 3.400 | 2.850 | 2.300 | 1.700 | 1.150 | 0.600 | 0.050 |
+| code | 25 | 163 | 300 | 437 | 587 | 724 | 862 | 999 | 999 | 862 | 724 | 587 | 437 | 300 | 162 | 25 |
+| error (LSB) | +0.5 | +1.0 | +0.5 | 0.0 | 0.0 | -0.5 | 0.0 | -0.5 | -0.5 | 0.0 | -0.5 | 0.0 | 0.0 | +0.5 | 0.0 | +0.5 |
+
+The model, at the same trims, gave the near channels' codes except at 0.600 V and 1.150 V, one code
+lower. The calibrated trims were vrefm 12 to 14 and rcal 15 to 17 over the corners, the same as the
+model's own first solve at every corner. Every frame's CH_ID named the channel that the logic was
+asked to convert. Channel 15's CS node, read before edge 1 of row frames 1 and 15 and stretched to
+its 7.5 us hold, moved 0.385 mV at ff_85, where S_CH leaks into the node, and at most 0.045 mV at the
+other corners. `make hold` and `make crosstalk` take the two sweeps outside CI (datasheet).
 
 The drawn DAC (`layout/prism_cdac.png`) places 512 units and a ring of 100 dummies on a 4.48 by 4.84 um
 pitch. Each half of every split bit is mirrored about the array's centre, with bit 1 and the terminating

@@ -14,10 +14,10 @@ Each channel has its own sampling switch, its own drawn sampling capacitor and i
 the line; the DAC, the comparator, the references and the logic serve all sixteen.
 
 Every figure below names its source: the model (Python, on block simulations of the same corner), the
-schematic, transistors (the whole converter in ngspice with its logic), or the extracted layout (the
-drawn capacitor DAC and sampling capacitor, extracted by Magic). Unless a line says otherwise, every
-figure comes from the `.ci/run` of commit 3eccd0d on 2026-12-20 on a clean clone, which ran `signoff run` on the three
-configurations over their corners.
+schematic, transistors (the whole converter with all sixteen channels in ngspice with its logic), or the
+extracted layout (the drawn capacitor DAC and sampling capacitors, extracted by Magic). Unless a line
+says otherwise, every figure comes from the `.ci/run` of commit e84617e on 2026-12-21 on a clean clone,
+which ran `signoff run` on the three configurations over their corners.
 
 ## Pins
 
@@ -152,26 +152,29 @@ Each range runs from the best to the worst corner, and the worst corner is named
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| code span for 0 to 4.0 V, after calibration | at least 980 codes | 999.4 to 1001.6 codes | tt | transistors, extracted DAC and Cs |
-| transfer error at the eight inputs, after calibration | within +-3 LSB | 0.5 to 1.5 LSB | ff_85 | transistors, extracted DAC and Cs |
-| raw error at the calibration inputs, nominal trims | at most 16 LSB | 3.5 to 4.5 LSB (offset -3.1 to -3.5 LSB, gain -0.31 to +0.14 %) | ss_m20, ss_85 | transistors, extracted DAC and Cs |
-| model against transistors at the eight inputs, same trims | within +-1.5 LSB | 0 to 1 code | ss_85, sf_m20, ff_85 | model and transistors |
-| \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.501 to 0.540 LSB, no missing code in 500 seeds | ff_85 | model, extracted DAC and Cs |
-| SNDR, 97.17 kHz full-range sine, 4096 samples, met by 99 of 100 seeds | at least 55 dB (58 dB stretch) | 58.28 to 59.42 dB | ff_85 | model |
-| \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.420 to 0.598 LSB, missed at sf_m20 and ff_85 | sf_m20 | model |
+| code span for 0 to 4.0 V, after calibration on channel 0, over one row's 16 conversions | at least 980 codes | 998.94 to 1000.51 codes | tt, ff_85 | transistors, extracted DAC and Cs |
+| transfer error at the eight inputs, each on a near and a far channel | within +-3 LSB | 1.0 LSB at every corner | | transistors, extracted DAC and Cs |
+| raw error at the calibration inputs, nominal trims, channel 0 | at most 16 LSB | 3.5 to 4.5 LSB (offset -3.1 to -3.5 LSB, gain -0.31 to +0.14 %) | ss_m20, ss_85 | transistors, extracted DAC and Cs |
+| model against the near channels at the eight inputs, same trims | within +-1.5 LSB | 1 code at every corner | | model and transistors |
+| near against far channel at the same input | at most 1 code | 1 code at every corner | | transistors |
+| channel 15's CS node over its 7.5 us hold, pixel held | at most 1.0 mV | 0.014 to 0.385 mV | ff_85 | transistors, extracted Cs |
+| \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.507 to 0.554 LSB, no missing code | tt | model, extracted DAC and Cs |
+| SNDR, 97.17 kHz full-range sine, 4096 samples, met by 99 of 100 seeds | at least 55 dB (58 dB stretch) | 58.32 to 59.39 dB | ff_85 | model |
+| \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.420 to 0.595 LSB, missed at sf_m20 and ff_85 | sf_m20 | model |
 | phase margin of each reference buffer, fed through the ladder and its mux at trim codes 0, 16, 31 | at least 55 deg | 64.6 to 79.5 deg | ss_85 | transistors |
 | comparator decision at 0.16 mV overdrive | at most 12 ns | 0.47 to 1.76 ns | ss_85 | schematic |
-| power from VDD and VDDH at 2 MS/s | at most 2.4 mW | 0.960 mW | tt only | transistors, logic as cells |
+| DAC switches' time constant, bits 256 to 16, each half | at most 2.5 ns | 1.88 ns (ss_m20), 2.17 ns (ss_85) | ss_85 | transistors, extracted DAC |
+| power from VDD and VDDH at 2 MS/s, single mode | at most 2.4 mW | 0.972 mW | tt only | transistors, logic as cells |
 | comparator noise, input-referred | reported (250 uV stretch) | 113 to 163 uV rms, an estimate from .noise | ff_85 | schematic |
-| comparator offset before trim, sigma of 30 samples | reported | 1.05 mV | tt only | schematic, mismatch |
-| reference buffers' input offset, sigma of 30 samples | reported | 1.98, 1.80 and 3.85 mV (VREFT, VREFM, VREFB) | tt only | schematic, mismatch |
+| comparator offset before trim, sigma of 30 samples | reported | @CMPOFF@ | tt only | schematic, mismatch |
+| reference buffers' input offset, sigma of 30 samples | reported | @REFOFF@ (VREFT, VREFM, VREFB) | tt only | schematic, mismatch |
 | DAC DNL from the extracted weights, no mismatch | at most 0.8 LSB | 0.046 to 0.064 LSB | ff_85 | extracted layout |
 | drawn Cs in units of the drawn DAC's mean unit | 98.5 to 99.5 | 98.72 to 99.01 | ss_m20 | extracted layout |
-| logic testbench, failed checks | 0 | 0 (1418 conversions, every code seen) | | RTL |
+| logic testbench, failed checks | 0 | 0 (1886 conversions in 32 rows and 15 resets, every code seen) | | RTL |
 | outputs unknown after reset | 0 | 0 (RTL and gate netlist) | | RTL, gates |
 | routing violations, stock OpenROAD flow | 0 | 0 | | routed logic |
-| setup slack at 24 MHz, 5 % derate | at least 0 ns | 0.298 ns | slow (ss, 1.60 V, -40 C) | routed logic |
-| hold slack, 5 % derate | at least 0 ns | 0.155 ns | fast (ff, 1.95 V, -40 C) | routed logic |
+| setup slack at 24 MHz, 5 % derate | at least 0 ns | 0.165 ns | slow (ss, 1.60 V, -40 C) | routed logic |
+| hold slack, 5 % derate | at least 0 ns | 0.151 ns | fast (ff, 1.95 V, -40 C) | routed logic |
 
 The comparator's noise figure is an estimate because ngspice has no periodic noise analysis. The
 preamplifier's share is its output noise from .noise divided by its gain, and the latch's share is a
@@ -237,24 +240,28 @@ cell and 44 dummies (`make layout`, which redraws both pictures):
 | part | area | power at tt, 2 MS/s |
 |---|---|---|
 | capacitor DAC (drawn) | 16,422 um2 (152.8 x 107.5 um) | |
-| sampling capacitor (drawn) | 3,226 um2 | |
-| logic (routed by the stock flow) | 8,350 um2 die, 2,086 um2 of cells | |
+| sampling capacitor (drawn), one a channel | 3,226 um2, 51,623 um2 for 16 | |
+| logic (routed by the stock flow) | 11,661 um2 die, 3,964 um2 of cells | |
 | analog blocks other than the capacitors | not drawn | |
-| VDD (core, logic, comparator, references) | | 0.929 mW (0.516 mA) |
+| VDD (core, logic, sequencer, comparator, references) | | 0.940 mW (0.522 mA) |
 | VDDH (front end, level shifters) | | 0.031 mW (6.2 uA) |
-| both supplies | | 0.960 mW, against 2.4 mW |
+| both supplies | | 0.972 mW, against 2.4 mW |
 | VREF14 (bench reference, not counted) | | 0.014 mW (10.2 uA) |
 
-The power bench runs the logic as its sky130_fd_sc_hd transistor netlist and averages the supply
-currents over two frames (power bench, same run).
+The power bench runs the logic as its sky130_fd_sc_hd transistor netlist in single mode on channel 0,
+with the whole column, and averages the supply currents over frames 0 and 1 (power bench, same run).
+Row scan runs the same conversion a frame, with one acquisition of all sixteen channels a row in place of
+one a frame; it was not simulated for power.
 
 ## Open items
 
-- INL (stretch) is 0.598 LSB at sf_m20 and 0.522 LSB at ff_85 against 0.5 LSB. The sampling switch's
-  bow is largest at sf_m20.
-- The reset release is not synchronised inside the block (see Pins).
-- The whole-circuit benches drive the DAC from the logic with no gate delay. The routed logic takes up
-  to 3.2 ns from the falling edge to an output at the slow corner, which leaves the DAC 17.6 ns of the
-  half cycle; this has not been simulated.
+- A pixel that moves by 4.0 V while its channel holds leaks charge through S_SAMP's nfet: channel 15's CS
+  node moves by several mV over its 7.5 us hold at ff_85 against the 1.0 mV (0.25 LSB) that the budget
+  holds (`make hold`). A longer nfet or a T-switch is the next step; until then the pixel should stay
+  within a few hundred mV of its sampled level until its channel has been converted.
+- INL (stretch) misses 0.5 LSB at some corners on the model (Results). The sampling switch's bow is
+  largest at sf_m20.
+- The CI run takes longer than its aims of 30 minutes and 190 CPU minutes, because the column doubles the
+  cost of every simulated frame (README).
 - Only the two capacitors are drawn. Every other block was simulated from its schematic with estimated
   wire loads, and the comparator's drawn version is still to come.
