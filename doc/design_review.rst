@@ -228,27 +228,30 @@ DR-15, as the review names them) found the following.
      - low
      - both counted as crosstalk in the budget (0.1 LSB)
      - ``make crosstalk``: mid-scale channels after neighbours at 0.05 V and 3.95 V in turn
-     - @DR15@
+     - at ss_85 the mid-scale channels after 0.05 V and after 3.95 V all read 509, and TOP's level before the share differed by 0.003 mV on average between the two groups (0.005 LSB), against 0.1 LSB (``make crosstalk`` at ss_85, commit e84617e; ff_85 was not run)
    * - G
-     - with its pixel stepped by 4.0 V after the sample, channel 15's CS node moved 3.4 mV over its hold at ff_85 against 1.0 mV: S_SAMP's nfet, off with 4.0 V across it, leaks about 0.55 nA, which the plan's hold estimate (0.1 nA, S_CH alone) left out
+     - with its pixel stepped by 4.0 V after the sample, channel 15's CS node moved 1.3 to 6.4 mV over its hold at ff_85 against 1.0 mV: S_SAMP's nfet, off with up to 4.0 V across it, leaks, which the plan's hold estimate (0.1 nA, S_CH alone) left out
      - high
      - none yet: a longer S_SAMP nfet or a T-switch with its middle node held, each weighed against the acquisition's Ron and the injection's bow (pending list)
      - ``make hold`` at ff_85 and ss_85
-     - @G@
+     - ``make hold`` at ff_85 (commit e84617e, nominal trims): 0.05 V stepped to 4.05 V moved the CS node +1.29 mV and read code 21 against 20 on channel 0; 3.95 V stepped to -0.05 V moved it -6.44 mV and read 995 against 997 on channel 8, two codes low. ss_85: HOLDSS85. Unmet; on the pending list
 
 Runs
 ----
 
-- The convert, model, phase-margin, decision-time, offset, noise and power figures, the faults and both
-  capacitors' configurations are from the ``.ci/run`` of commit 3eccd0d on 2026-12-20, with the drawn DAC's and Cs's
-  extractions in every whole-circuit bench.
+- The results of the drawn core's repairs and of the column (A to G, DR-11 to DR-15) are from the
+  ``.ci/run`` of commit e84617e on 2026-12-21 on a clean clone, with all sixteen channels, the drawn DAC's
+  and every Cs's extraction and the routed logic's delays, unless a row names another run. ``make hold``
+  and ``make crosstalk`` ran on the same commit. ``make mismatch`` ran at commit 0c426d1, on the single
+  channel with the drawn Cs.
+- The results of R-1 to R-9 and of DR-1 to DR-10 where they name no other run are from the ``.ci/run``
+  of commit 3eccd0d on 2026-12-20, on the single channel.
 - ``switch_ron`` (tau), ``first_settle`` and ``msb_step`` at ss_85 were run with ``signoff sim`` on the
-  circuit of that commit. ``midscale`` and ``rail_z`` were run on the circuit of commit 08125bf,
-  before Cs was drawn and the DAC's switches were widened, and ``msb_step`` at tt, ss_m20 and ff_85 and
-  ``first_settle`` at tt, ss_m20 and ff_85 on the same circuit; they were not run again.
+  circuit of commit 3eccd0d. ``msb_step`` and ``first_settle`` now step at the routed logic's slowest
+  clock-to-output and hold the column; neither was run again on the column at ss_85. ``midscale`` and
+  ``rail_z`` were run on the circuit of commit 08125bf.
 - ``channel``, ``startup`` and the crossed corners are from ``make crossed`` and ``signoff sim`` runs on
-  2026-12-20, recorded in the notes on crossed corners; the switches' taus there are from the circuit
-  above.
-- ``make mismatch`` ran on the circuit of commit 08125bf on 2026-12-20 (README) and was not run again.
+  2026-12-20, recorded in the notes on crossed corners. On the column the ``channel`` bench was run at tt
+  and its non-overlap figures at ff_85 and sf_m20, and ``startup`` at sf_m20 (dr7_failures 0).
 
 Every block but the DAC and Cs was simulated from its schematic with estimated wire loads.

@@ -32,7 +32,7 @@ control on sky130_fd_sc_hd cells. Every analog block is simulated as transistors
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit e84617e on 2026-12-21 (`make test`, which
-runs `signoff run` on the three configurations in `signoff/`; verdict @VERDICT@). The capacitor DAC and
+runs `signoff run` on the three configurations in `signoff/`; verdict SIGNOFF PASS for prism, prism_cdac and prism_cs). The capacitor DAC and
 every channel's sampling capacitor are drawn (`make layout`), and every whole-circuit figure below was
 simulated on their Magic extractions, with all sixteen channels of the column. The other blocks were
 simulated from their schematics with estimated wire loads. The logic ran in Icarus through ngspice's
@@ -60,8 +60,8 @@ described in the datasheet (`doc/datasheet.md`), which has every figure and the 
 | DAC DNL from the extracted weights, no mismatch | at most 0.8 LSB | 0.046 to 0.064 LSB | ff_85 | extracted layout |
 | drawn Cs in units of the drawn DAC's unit (project row) | 98.5 to 99.5 | 98.72 to 99.01 | ss_m20 | extracted layout |
 | area of the drawn DAC and of Cs | reported | 16,422 and 3,226 um2 | | layout |
-| comparator offset before trim, sigma of 30 samples | reported | @CMPOFF@ | tt | schematic, mismatch |
-| reference buffers' input offset, sigma of 30 samples | reported | @REFOFF@ (VREFT, VREFM, VREFB) | tt | schematic, mismatch |
+| comparator offset before trim, sigma of 30 samples | reported | 1.05 mV | tt | schematic, mismatch |
+| reference buffers' input offset, sigma of 30 samples | reported | 1.98, 1.80, 3.85 mV (VREFT, VREFM, VREFB) | tt | schematic, mismatch |
 | logic testbench failures, unknown outputs after reset | 0 and 0 | 0 and 0 (1886 conversions in 32 rows and 15 resets) | | RTL, gate netlist |
 | routing violations, setup and hold slack at 24 MHz, 5 % derate | 0, at least 0, at least 0 | 0, 0.165 ns, 0.151 ns | slow, fast | routed logic |
 
@@ -172,14 +172,24 @@ at least 10 steps inside either end of their reach.
 
 ### CI time
 
-`make test` took 1689 s (28.2 minutes) on 8 cores in the run above, against an aim of 30 minutes, and
-its processes used 179 CPU minutes, against 190 (the `times` line of `.ci/run`). A 2-core machine
-therefore needs at least 90 minutes; that is an estimate, and no 2-core run was made. The convert bench
-is the long path, and one pass takes 7.5 to 11 CPU minutes at a corner. In the run above its pass at
-nominal trims ran beside the block runs, the model's calibration and the test pass. The test pass now
-waits for the pass at nominal trims, whose codes give the first solve, which adds one pass to the long
-path. `make test` has not been timed since. `make signoff` gives each bench run at most two cores and
-runs as many at once as there are cores. The design notes give the profile of a pass and what was cut.
+`make test` took 5729 s (95.5 minutes) on 8 cores in the run above, against an aim of 30 minutes, and its
+processes used 506 CPU minutes, against 190 (the `times` line of `.ci/run`). A 2-core machine would need
+at least 253 minutes, past CI's limit of 2 hours; that is an estimate, and no 2-core run was made. Both
+aims are missed and stand on the pending list.
+
+The column doubles the cost of a simulated frame: a pass has 10,737 equations against 5,219 for the
+single channel and about 1,890 MOS against 920, at about the same number of time points (17,653 to
+19,631 accepted for the pass at nominal trims). The convert bench is the long path. Its pass at nominal
+trims (8 frames) took 30 to 33 minutes under CI's load, about 23 of them on a core, and its row pass
+(17 frames, 32,715 to 35,407 accepted time points) then took 41 to 46 minutes, nearly all on a core. The
+whole bench took 76 minutes at each corner. The faults rerun the model bench at every corner after the
+rows, 16 minutes more. The row costs about two of the column's passes at nominal trims, or four of the
+single channel's.
+
+`make signoff` gives each bench run at most two cores and runs as many at once as there are cores, and
+the block runs run at nice 10 behind the whole-circuit passes (a change after the run above, which only
+moves the schedule). Each column pass holds about 1.3 GB, so running other simulations beside the
+sign-off can run the machine out of memory.
 
 What is still open is listed in `signoff/pending`, and the design review's tests are in
 `doc/design_review.rst`. The crossed corners, which run outside CI, are in `doc/crossed-corners.md`.

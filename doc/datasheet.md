@@ -166,8 +166,8 @@ Each range runs from the best to the worst corner, and the worst corner is named
 | DAC switches' time constant, bits 256 to 16, each half | at most 2.5 ns | 1.88 ns (ss_m20), 2.17 ns (ss_85) | ss_85 | transistors, extracted DAC |
 | power from VDD and VDDH at 2 MS/s, single mode | at most 2.4 mW | 0.972 mW | tt only | transistors, logic as cells |
 | comparator noise, input-referred | reported (250 uV stretch) | 113 to 163 uV rms, an estimate from .noise | ff_85 | schematic |
-| comparator offset before trim, sigma of 30 samples | reported | @CMPOFF@ | tt only | schematic, mismatch |
-| reference buffers' input offset, sigma of 30 samples | reported | @REFOFF@ (VREFT, VREFM, VREFB) | tt only | schematic, mismatch |
+| comparator offset before trim, sigma of 30 samples | reported | 1.05 mV | tt only | schematic, mismatch |
+| reference buffers' input offset, sigma of 30 samples | reported | 1.98, 1.80 and 3.85 mV (VREFT, VREFM, VREFB) | tt only | schematic, mismatch |
 | DAC DNL from the extracted weights, no mismatch | at most 0.8 LSB | 0.046 to 0.064 LSB | ff_85 | extracted layout |
 | drawn Cs in units of the drawn DAC's mean unit | 98.5 to 99.5 | 98.72 to 99.01 | ss_m20 | extracted layout |
 | logic testbench, failed checks | 0 | 0 (1886 conversions in 32 rows and 15 resets, every code seen) | | RTL |
@@ -180,6 +180,30 @@ The comparator's noise figure is an estimate because ngspice has no periodic noi
 preamplifier's share is its output noise from .noise divided by its gain, and the latch's share is a
 hand formula for the StrongARM's integration noise, divided by the same gain. The model draws this
 noise at every decision, with the kT/C noise of the sample and of TOP's reset.
+
+### Hold and crosstalk
+
+Two sweeps run outside CI, each a row in row scan at nominal trims (`make hold`, `make crosstalk`, runs
+of commit e84617e on 2026-12-21).
+
+`make hold` puts channel 15 at 0.05 V and at 3.95 V and steps its pixel by 4.0 V one clock after the
+row's sample, so that S_SAMP stands off 4.0 V for the whole 7.5 us hold. The CS node is read 30 ns
+after the sample and before edge 1 of row frame 15:
+
+| corner | 0.05 V stepped to 4.05 V | 3.95 V stepped to -0.05 V |
+|---|---|---|
+| ff_85 | +1.29 mV, code 21 against 20 on channel 0 | -6.44 mV, code 995 against 997 on channel 8 |
+| ss_85 | HOLDSS85LOW | HOLDSS85HIGH |
+
+Both miss the 1.0 mV that the budget holds at ff_85. With the pixel held, the row pass of CI gives
+0.014 to 0.385 mV. The charge leaks through S_SAMP's nfet, off with its gate at 0 V, and grows as its
+source goes below ground (the step to -0.05 V).
+
+`make crosstalk` puts the odd channels at 2.000 V between even ones at 0.05 V and 3.95 V in turn, so
+half of the mid-scale channels follow a conversion of 0.05 V and half one of 3.95 V. At ss_85 all eight
+read 509, and TOP's level against VREFM before the share differed by 0.003 mV (0.005 LSB) between the
+two groups, against the 0.1 LSB of crosstalk in the budget. TOP sits 4.02 mV below VREFM there in every
+frame, the reset switch's charge, which the calibration takes out with the offset. ff_85 was not run.
 
 ### The model
 
@@ -256,8 +280,8 @@ one a frame; it was not simulated for power.
 ## Open items
 
 - A pixel that moves by 4.0 V while its channel holds leaks charge through S_SAMP's nfet: channel 15's CS
-  node moves by several mV over its 7.5 us hold at ff_85 against the 1.0 mV (0.25 LSB) that the budget
-  holds (`make hold`). A longer nfet or a T-switch is the next step; until then the pixel should stay
+  node moves by 1.3 to 6.4 mV over its 7.5 us hold at ff_85 against the 1.0 mV (0.25 LSB) that the budget
+  holds (Hold and crosstalk). A longer nfet or a T-switch is the next step; until then the pixel should stay
   within a few hundred mV of its sampled level until its channel has been converted.
 - INL (stretch) misses 0.5 LSB at some corners on the model (Results). The sampling switch's bow is
   largest at sf_m20.

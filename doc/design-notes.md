@@ -236,6 +236,19 @@ At ss_85 the eight errors now average +0.38 LSB. The code span was 999.57 codes 
   a corner's convert bench now runs 25 frames of the column in place of 16 frames of the single channel.
   The benches' time-outs were raised (convert 150 minutes, model 60, power 90).
 
+## Channel 15 loses its sample when its pixel moves
+
+- Symptom: in a row with channel 15's pixel stepped by 4.0 V after the sample (`make hold`, ff_85), its
+  CS node moved +1.29 mV (0.05 V to 4.05 V) and -6.44 mV (3.95 V to -0.05 V) over its 7.5 us hold,
+  against 1.0 mV, and the second read two codes below the same input on channel 8. With the pixel held,
+  the row pass gives 0.385 mV at ff_85. A first deck of the column alone, with the line driven between
+  0.4 and 1.4 V, gave +3.37 and -2.47 mV.
+- Cause: S_SAMP's nfet is off with its gate at 0 V, and at ff_85 it leaks about 0.55 nA with 4.0 V
+  across it; below ground its source gives it a positive gate drive. The plan's hold estimate counted
+  S_CH alone.
+- Fix: none yet. A longer nfet in S_SAMP, or a T-switch whose middle node is held while it is off, each
+  weighed against the acquisition's Ron and the injection's bow, is the next step.
+
 ## Trim reach against four sigma of offset and gain
 
 This entry is a check rather than a failure. The trims must take out the systematic error that the calibration finds at each corner plus four sigma of the random part.
