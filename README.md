@@ -98,19 +98,11 @@ edge of Cs adds almost one unit, so 98 units with the CS node's junctions and di
 that the full scale needs (design notes). Each cell has its own configuration (`signoff/prism_cdac.toml`,
 `signoff/prism_cs.toml`), which passes DRC in KLayout and Magic, LVS, and its own row.
 
-The convert bench converts the two calibration inputs on transistors at nominal trims, which gives the
-raw error and the calibration's first solve, and makes the correction step on the model at its corner.
-It then converts the eight test inputs on transistors at the final trims. In the run above, which
-still took its trims from the model alone, it chose vrefm 13 and rcal 16 at tt and gave:
-
-| input (V) | 0.050 | 0.600 | 1.150 | 1.700 | 2.300 | 2.850 | 3.400 | 3.950 |
-|---|---|---|---|---|---|---|---|---|
-| code | 25 | 162 | 299 | 437 | 587 | 724 | 862 | 999 |
-| error (LSB) | +0.5 | 0.0 | -0.5 | 0.0 | 0.0 | -0.5 | 0.0 | -0.5 |
-| model code | 25 | 162 | 299 | 437 | 587 | 724 | 862 | 999 |
-
-`make typical` calibrates the circuit itself in three passes on transistors. Run with `signoff sim` on
-the same circuit, it chose the same trims and gave the same eight codes.
+The convert bench converts the two calibration inputs on channel 0 on transistors at nominal trims,
+which gives the raw error and the calibration's first solve, and makes the correction step on the model
+at its corner. It then converts one row in row scan on transistors at the final trims (Column, above).
+`make typical` calibrates the circuit itself in three passes on transistors in single mode and converts
+the eight inputs on channel 0; it was not run on the column.
 
 ### Model
 
@@ -122,8 +114,9 @@ mismatch from fixed seeds. The `model` bench (`prism/model_bench.py`) first simu
 corner (the extracted DAC's capacitances, TOP's capacitance and reset charge, the channel's charge table,
 the references at every trim code, each pad's resistance and recovery time, the comparator's offset and
 noise), then calibrates each of 100 seeds with the circuit's own calibration function and takes DNL and
-INL on held inputs and a 4096-point spectrum. The convert bench runs the same block simulations, then
-calibrates on the model and compares the model's codes with the transistors' at the same trims.
+INL on held inputs and a 4096-point spectrum. The convert bench runs the same block simulations for its
+correction step and compares the model's codes with the near channels' codes of its row at the same
+trims.
 
 The pads' memory is small but real: a held 3.8 V input leaves VREFT 0.21 to 0.37 mV low and VREFB
 0.16 to 0.30 mV high, which moves the edge of code 962 by -0.36 to -0.63 LSB over the corners. The
