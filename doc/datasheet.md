@@ -193,9 +193,9 @@ after the sample and before edge 1 of row frame 15:
 | corner | 0.05 V stepped to 4.05 V | 3.95 V stepped to -0.05 V |
 |---|---|---|
 | ff_85 | +1.29 mV, code 21 against 20 on channel 0 | -6.44 mV, code 995 against 997 on channel 8 |
-| ss_85 | HOLDSS85LOW | HOLDSS85HIGH |
+| ss_85 | +0.15 mV, code 23 against 23 on channel 0 | -0.79 mV, code 995 against 995 on channel 8 |
 
-Both miss the 1.0 mV that the budget holds at ff_85. With the pixel held, the row pass of CI gives
+Both miss the 1.0 mV that the budget holds at ff_85, and both meet it at ss_85. With the pixel held, the row pass of CI gives
 0.014 to 0.385 mV. The charge leaks through S_SAMP's nfet, off with its gate at 0 V, and grows as its
 source goes below ground (the step to -0.05 V).
 
