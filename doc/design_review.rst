@@ -248,7 +248,10 @@ Runs
   of commit 3eccd0d on 2026-12-20, on the single channel.
 - ``switch_ron`` (tau), ``first_settle`` and ``msb_step`` at ss_85 were run with ``signoff sim`` on the
   circuit of commit 3eccd0d. ``msb_step`` and ``first_settle`` now step at the routed logic's slowest
-  clock-to-output and hold the column; neither was run again on the column at ss_85. ``midscale`` and
+  clock-to-output and hold the column. ``msb_step`` at ss_85 on the column (commit e84617e, UP 3.335 ns
+  and DN 2.735 ns after the falling edge) left TOP within 0.0046 mV of its final level at the next rising
+  edge after bit 256's step up and within 0.022 mV after its step down, against 0.15 mV; ``first_settle``
+  at ss_85 was started on the column and stopped unfinished. ``midscale`` and
   ``rail_z`` were run on the circuit of commit 08125bf.
 - ``channel``, ``startup`` and the crossed corners are from ``make crossed`` and ``signoff sim`` runs on
   2026-12-20, recorded in the notes on crossed corners. On the column the ``channel`` bench was run at tt
