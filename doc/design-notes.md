@@ -224,6 +224,8 @@ At ss_85 the eight errors now average +0.38 LSB. The code span was 999.57 codes 
   of five with the same time reversals in the pass at nominal trims. With the bridge at 1 ns no pass has
   shown one. Whole-circuit passes now refuse their log on the same lines as the block runs, errors
   included.
+- With the routed delays, `msb_step` at ss_85 on the column left TOP within 0.0046 mV (step up) and
+  0.022 mV (step down) of its final level at the next rising edge, against 0.15 mV.
 
 ## The column doubled the cost of a frame
 
