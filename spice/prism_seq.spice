@@ -4,7 +4,8 @@
 
 * NON-OVERLAP: EACH REQUEST PASSES ONLY AFTER THE OTHER'S, DELAYED, HAS GONE LOW
 * Turn-off is two gate delays; turn-on waits for 11 delay cells and the level shifter's slower rise
-* (its xa node rises through a weak pfet).
+* (its xa node rises through a weak pfet). Simulated t_nov at channel 15, at the far end: 4.5 ns at ff_85,
+* 6.1 ns at tt, 9.0 ns at sf_m20; acquisition keeps about 53 ns and the share about 32 ns before edge 2.
 XDS1 SAMP VSS VSS VDD VDD sd1 sky130_fd_sc_hd__dlygate4sd3_1 $ delay chain on the sampling request: 11 x 0.36 ns at ff_85 is about 4 ns
 XDS2 sd1 VSS VSS VDD VDD sd2 sky130_fd_sc_hd__dlygate4sd3_1 $ stage 2 of 11
 XDS3 sd2 VSS VSS VDD VDD sd3 sky130_fd_sc_hd__dlygate4sd3_1 $ stage 3 of 11
