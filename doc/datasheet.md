@@ -89,7 +89,7 @@ corner of the routed logic).
 | 11.5 of the frame before | CODE, CH_ID and VALID registered; CH off; TOP reset to VREFM; bits 256, 16, 2 and 1 set to VREFT (the preset) and the rest to the midpoint, in every frame; the channel address moves; SAMP on for the sampling channels once CH is off |
 | 0.5 | TOP reset off |
 | 1 | preset released to the midpoint; SAMP off, which is the sampling instant after about 60 ns of acquisition |
-| 1 + 4 to 9 ns | CH of the frame's channel on, after the column's sequencer has seen SAMP low (3.9 to 7.4 ns over the corners at a channel change in the channel bench) |
+| 1 + 4 to 9 ns | CH of the frame's channel on, after the column's sequencer has seen SAMP low (t_nov 3.9 ns at ff_85, 5.2 ns at tt and 7.4 ns at sf_m20 at a channel change, and 4.5 to 9.1 ns for channel 15 alone, in the channel bench on the column; ss_m20 and ss_85 were not run) |
 | 2 to 11 | one decision on each rising edge; the logic registers it at the following falling edge and moves that bit's capacitor |
 
 The column's sequencer holds the non-overlap delays once, latches the channel address while CH is low,
