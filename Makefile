@@ -8,12 +8,15 @@ RTL := rtl/prism_sar.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERT_LOG = build/convert/spec/convert_circuit/$(1)/command.log
 
-.PHONY: all build deps test unit signoff typical convert calibrate model layout plots review mismatch hold crosstalk clean
+.PHONY: all build deps test unit signoff typical convert calibrate model layout views comparator plots review mismatch hold crosstalk clean
 
 all: build
 
 # BUILD FROM SOURCE
-build: build/rtl/prism_sar_cosim.vvp build/rtl/prism_sar_gates.spice build/layout/prism_cdac.gds build/layout/prism_cs.gds
+DRAWN := prism_cdac prism_cs prism_comparator
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build: build/rtl/prism_sar_cosim.vvp build/rtl/prism_sar_gates.spice layout views
 
 build/rtl/prism_sar_cosim.vvp: $(RTL) rtl/prism_sar_cosim.sv
 	mkdir -p $(@D)
@@ -38,15 +41,18 @@ unit: deps
 # SIGN-OFF: JOBS BENCH RUNS AT A TIME
 # A bench run keeps at most two cores busy (PRISM_BENCH_CORES=2, the flow on NUM_CORES=1). With two, the convert
 # bench's pass at nominal trims runs beside its block runs and its test pass, which halves the sign-off's long path.
-# The two drawn capacitors take under a minute and go first; prism.toml then takes every core.
+# prism.toml is the long path and starts first on every core; the drawn blocks' configurations run beside it,
+# one after another, on two.
 JOBS ?= $(shell nproc)
 OTHER_CONFIGS := $(filter-out signoff/prism.toml,$(CONFIGS))
 
 signoff: build
 	@export PRISM_BENCH_CORES=2 NUM_CORES=1; status=0; \
-	for config in $(OTHER_CONFIGS) signoff/prism.toml; do \
-	    signoff run $$config -j $(JOBS) > build/signoff_$$(basename $$config .toml).log 2>&1 || status=1; \
+	signoff run signoff/prism.toml -j $(JOBS) > build/signoff_prism.log 2>&1 & main=$$!; \
+	for config in $(OTHER_CONFIGS); do \
+	    signoff run $$config -j 2 > build/signoff_$$(basename $$config .toml).log 2>&1 || status=1; \
 	done; \
+	wait $$main || status=1; \
 	for config in $(OTHER_CONFIGS) signoff/prism.toml; do \
 	    echo "=== signoff run $$config"; cat build/signoff_$$(basename $$config .toml).log; \
 	done; \
@@ -74,7 +80,14 @@ calibrate: build
 	@sed -nE "s/^calibrated trims: vrefm ([0-9]+) rcal ([0-9]+)$$/vrefm=\1 rcal=\2/p" build/calibrate/spec/calibrate/$(CORNER)/command.log | grep . \
 	    || { echo "make calibrate: no trims in build/calibrate/spec/calibrate/$(CORNER)/command.log" >&2; exit 1; }
 
-layout: build/layout/prism_cdac.gds build/layout/prism_cs.gds
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# LEF abstracts of the drawn blocks, which each configuration lists
+views: $(DRAWN:%=build/views/%.lef)
+
+build/views/%.lef: build/layout/%.gds layout/views.tcl
+	CELL=$* $(MAGIC) layout/views.tcl > build/views_$*.log 2>&1 || { cat build/views_$*.log; exit 1; }
+	@test -s $@ || { echo "make views: Magic wrote no $@" >&2; exit 1; }
 
 # the datasheet's curves, from a finished sign-off run; RUN names that run in each plot
 SPEC ?= build/signoff/prism/spec
@@ -88,6 +101,13 @@ build/layout/prism_cdac.gds: layout/prism_cdac.py layout/mim_unit.py
 
 build/layout/prism_cs.gds: layout/prism_cs.py layout/mim_unit.py
 	$${PYTHON_EXE:-python3} layout/prism_cs.py
+
+# the comparator's two parts are drawn by the kit's device generators in Magic; the picture is redrawn with it
+build/layout/prism_comparator.gds: layout/prism_comparator.tcl layout/prism_comparator_pre.tcl layout/prism_comparator_latch.tcl
+	mkdir -p $(@D)
+	$(MAGIC) layout/prism_comparator.tcl > build/layout/prism_comparator.log 2>&1 || { cat build/layout/prism_comparator.log; exit 1; }
+	@test -s $@ || { echo "make layout: Magic wrote no $@" >&2; cat build/layout/prism_comparator.log; exit 1; }
+	$${PYTHON_EXE:-python3} layout/picture.py $@ prism_comparator layout/prism_comparator.png 500 600
 
 # DESIGN-REVIEW RUNS, LONGER THAN CI; EACH LOG IS KEPT UNDER build/review
 REVIEW_RUNS := channel:tt,ss_m20,ss_85,sf_m20,ff_85 startup:tt,sf_m20,ff_85 rail_z:tt,ss_m20,ff_85 \
@@ -113,6 +133,23 @@ mismatch: build
 	    printf "seed %s: " $$seed; \
 	    grep -E "^(vrefm_trim|rcal_trim|raw_error_lsb|code_span|transfer_error_lsb) =" $$log | tr '\n' ' '; echo; \
 	done
+
+# THE DRAWN COMPARATOR BESIDE ITS SCHEMATIC, OUTSIDE CI: DECISION, OFFSET, NOISE ESTIMATE AND LOAD ON TOP
+# Every bench runs on the extraction and again with --schematic; each log is kept under build/comparator.
+CMP_CORNERS := tt,ss_m20,ss_85,sf_m20,ff_85
+
+comparator: build
+	@mkdir -p build/comparator; status=0; \
+	for view in extracted schematic; do \
+	    flag=; [ $$view = schematic ] && flag=--schematic; \
+	    for run in prism_comparator:cmp_decision:--corner=$(CMP_CORNERS) prism_comparator:cmp_input:--corner=$(CMP_CORNERS) \
+	               prism_comparator:cmp_offset:--samples=30 prism:cmp_noise:--corner=$(CMP_CORNERS); do \
+	        config=$${run%%:*}; rest=$${run#*:}; bench=$${rest%%:*}; option=$$(echo $${rest#*:} | tr = ' '); \
+	        log=build/comparator/$$bench.$$view.log; \
+	        signoff sim signoff/$$config.toml $$bench $$option $$flag -j $(JOBS) --out build/comparator/$$bench.$$view > $$log 2>&1 || status=1; \
+	        echo "== $$bench, $$view"; grep -E "^(row |$$bench )" $$log || { echo "make comparator: no figures in $$log" >&2; status=1; }; \
+	    done; \
+	done; exit $$status
 
 # COLUMN SWEEPS, OUTSIDE CI: ROWS IN ROW SCAN AT NOMINAL TRIMS, ONE RUN A CORNER; LOGS UNDER build/column
 # hold: channel 15 at 0.05 V and at 3.95 V, its pixel stepped by 4.0 V after the sample

@@ -43,9 +43,4 @@ XIN2 xp VSS VSS VDD VDD sp sky130_fd_sc_hd__inv_1 $ matched to XIN1
 XSR1 sp qb VSS VSS VDD VDD q sky130_fd_sc_hd__nor2_1 $ q high once sn rises (INP > INN)
 XSR2 sn q VSS VSS VDD VDD qb sky130_fd_sc_hd__nor2_1 $ matched to XSR1
 XOB q VSS VSS VDD VDD OUT sky130_fd_sc_hd__buf_2 $ drives the logic's flip-flop and the wire to it
-
-* ESTIMATED WIRE LOADS
-CWCLK CLK VSS 5f $ clock spine over the latch
-CWAP aop VSS 2f $ preamp output to latch input
-CWAN aon VSS 2f $ matched to CWAP
 .ends prism_comparator
