@@ -151,7 +151,8 @@ proc prism_pre::draw {} {
     rect m1 -11.725 9.365 -11.2 9.85
     rect m1 11.2 9.365 11.725 9.85
 
-    # DRAINS: TWO TRACKS THAT SWAP AT THE AXIS, SO AON AND AOP HAVE EQUAL LENGTH
+    # DRAINS: TWO TRACKS THAT SWAP AT THE AXIS, SO AON AND AOP HAVE THE SAME NEIGHBOURS
+    # The A units are the outer ones, so aon's tracks are about 2.6 um longer than aop's.
     foreach {unit y} {0 20.7 3 20.7 1 22.3 2 22.3 5 20.7 6 20.7 4 22.3 7 22.3} {
         set x [expr {(2 * $unit - 7) * $pitch}]
         rect m1 [expr {$x - 0.15}] 19.6 [expr {$x + 0.15}] [expr {$y + 0.13}]

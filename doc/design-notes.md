@@ -272,3 +272,34 @@ The systematic part is the trim that the calibration chose at each corner in the
 
 - vrefm: at least 13 steps remain on either side against 7.5 steps of four sigma. The offset is reached at every corner.
 - rcal: at least 15 steps remain on either side against 8.8 steps of four sigma. The gain is reached at every corner. Before Cs was drawn, the extraction's over-count of the DAC alone had taken rcal to 2 to 6 and left only 2 to 6 steps towards zero.
+
+## The load fault no longer reached the simulation
+
+- Symptom: once prism_comparator is listed with its layout in `signoff/prism.toml`, the planted fault
+  `cmp_load_decimal`, which shortened the preamplifier's loads in the schematic, changes nothing that
+  is simulated. Every bench runs on the extraction, and LVS does not compare resistor bodies (read in
+  signoff's help for drawn blocks; the old patch was not run against the drawn comparator).
+- Cause: the slip belongs in the drawing now, since the drawing is what the benches see.
+- Fix: the preamplifier's script takes each load segment's length from one variable (`segment`), and
+  the fault patches that to 1.1 um. In a patched copy of commit e39ebcb, `cmp_noise` at tt gave a gain
+  of 2.52 and 363 uV (12.02 and 115 uV unpatched), and the model at ff_85 gave an SNDR of 53.96 dB,
+  below its 55 dB (`signoff sim` of each bench, one corner).
+
+## Magic's generator in the preamplifier's script
+
+- Symptom: while the preamplifier was drawn, two-finger and wider devices came out wrong under
+  `units microns`, and a GDS written after `drc style drc(full)` came back from extraction with its
+  loads as res_generic_po and no resistors found.
+- Cause: the kit's generator procedures work in internal units, and the DRC style change also changed
+  what Magic wrote for the high-resistance poly.
+- Fix: the script draws in internal units and restores the user's units at its end, and the top script
+  writes the GDS before any DRC is run. Both were seen in the runs that drew the part, not reduced
+  further.
+
+## The latch's integration capacitors needed their top plates brought out
+
+- Symptom: a met3 landing under each of XCI1 and XCI2 for the top plate's via broke capm spacing
+  (Magic's capm.11, 1.34 um, and KLayout's capm.2b_a, 1.2 um).
+- Cause: the 2.1 um plates leave no room for other met3 inside the MIM's keep-out.
+- Fix: each top plate is taken up on met4 and down again through via3 and via2 beside the plate, on
+  mirrored straps, so dp and dn keep equal wiring.
