@@ -257,4 +257,6 @@ Runs
   2026-12-20, recorded in the notes on crossed corners. On the column the ``channel`` bench was run at tt
   and its non-overlap figures at ff_85 and sf_m20, and ``startup`` at sf_m20 (dr7_failures 0).
 
-Every block but the DAC and Cs was simulated from its schematic with estimated wire loads.
+Every block but the DAC, Cs and the comparator was simulated from its schematic with estimated wire
+loads. The comparator was drawn after the runs above. The ``.ci/run`` of commit e39ebcb on 2026-12-21
+repeated the sign-off on its extraction and passed (README).

@@ -31,36 +31,37 @@ control on sky130_fd_sc_hd cells. Every analog block is simulated as transistors
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit e84617e on 2026-12-21 (`make test`, which
-runs `signoff run` on the three configurations in `signoff/`; verdict SIGNOFF PASS for prism, prism_cdac and prism_cs). The capacitor DAC and
-every channel's sampling capacitor are drawn (`make layout`), and every whole-circuit figure below was
-simulated on their Magic extractions, with all sixteen channels of the column. The other blocks were
-simulated from their schematics with estimated wire loads. The logic ran in Icarus through ngspice's
-bridge, each output delayed by its routed clock-to-output time at the corner, except in the power bench,
-where it ran as sky130_fd_sc_hd transistors. The model ran on block simulations of the same corner,
-described in the datasheet (`doc/datasheet.md`), which has every figure and the curves.
+The figures below come from one run of `.ci/run` on a clean clone of commit e39ebcb on 2026-12-21 (`make test`, which
+runs `signoff run` on the four configurations in `signoff/`; verdict SIGNOFF PASS for prism, prism_cdac, prism_cs and
+prism_comparator). The capacitor DAC, every channel's sampling capacitor and the comparator are drawn
+(`make layout`), and every whole-circuit figure below was simulated on their Magic extractions, with all
+sixteen channels of the column. The other blocks were simulated from their schematics with estimated
+wire loads. The logic ran in Icarus through ngspice's bridge, each output delayed by its routed
+clock-to-output time at the corner, except in the power bench, where it ran as sky130_fd_sc_hd
+transistors. The model ran on block simulations of the same corner, described in the datasheet
+(`doc/datasheet.md`), which has every figure and the curves.
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| code span for 0 to 4.0 V, after calibration, 16 conversions of one row | at least 980 codes | 998.94 to 1000.51 codes | tt, ff_85 | transistors, extracted DAC and Cs |
-| transfer error at the eight inputs, each on a near and a far channel | within +-3 LSB | 1.0 LSB at every corner | | transistors, extracted DAC and Cs |
-| raw error at the calibration inputs, nominal trims, channel 0 | at most 16 LSB | 3.5 to 4.5 LSB | ss_m20, ss_85 | transistors, extracted DAC and Cs |
-| model against the near channels' codes, same trims | within +-1.5 LSB | 1 code at every corner | | model and transistors |
-| near against far channel, same input (project row) | at most 1 code | 1 code at every corner | | transistors |
+| code span for 0 to 4.0 V, after calibration, 16 conversions of one row | at least 980 codes | 998.98 to 1001.23 codes | ss_85 | transistors, extracted DAC, Cs and comparator |
+| transfer error at the eight inputs, each on a near and a far channel | within +-3 LSB | 0.5 to 1.5 LSB | ff_85 | transistors, extracted DAC, Cs and comparator |
+| raw error at the calibration inputs, nominal trims, channel 0 | at most 16 LSB | 3.75 to 4.75 LSB | ss_85 | transistors, extracted DAC, Cs and comparator |
+| model against the near channels' codes, same trims | within +-1.5 LSB | 0 to 1 code | ss_m20 | model and transistors |
+| near against far channel, same input (project row) | at most 1 code | 0 to 1 code | ss_m20 | transistors |
 | channel 15's CS node over its 7.5 us hold (project row) | at most 1.0 mV | 0.014 to 0.385 mV | ff_85 | transistors, extracted Cs |
-| \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.507 to 0.554 LSB, no missing code | tt | model |
-| SNDR, 97.17 kHz full-range sine, met by 99 of 100 seeds | at least 55 dB | 58.32 to 59.39 dB | ff_85 | model |
-| SNDR (stretch) | at least 58 dB | met, 58.32 dB at worst | ff_85 | model |
-| \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.420 to 0.595 LSB, missed at sf_m20 and ff_85 | sf_m20 | model |
+| \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.491 to 0.538 LSB, no missing code | sf_m20 | model |
+| SNDR, 97.17 kHz full-range sine, met by 99 of 100 seeds | at least 55 dB | 58.81 to 59.59 dB | ff_85 | model |
+| SNDR (stretch) | at least 58 dB | met, 58.81 dB at worst | ff_85 | model |
+| \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.419 to 0.596 LSB, missed at sf_m20 and ff_85 | sf_m20 | model |
 | phase margin of the reference buffers, fed through the ladder and muxes | at least 55 deg | 64.6 to 79.5 deg | ss_85 | transistors |
-| comparator decision at 0.16 mV overdrive | at most 12 ns | 0.47 to 1.76 ns | ss_85 | schematic |
-| DAC switches' time constant, bits 256 to 16 (project rows, ss_m20 and ss_85) | at most 2.5 ns | 1.88 ns (ss_m20), 2.17 ns (ss_85) | ss_85 | transistors, extracted DAC |
-| power from VDD and VDDH at 2 MS/s, single mode | at most 2.4 mW | 0.972 mW | tt only | transistors, logic as cells |
-| comparator noise (estimate from .noise) | at most 250 uV (stretch) | 113 to 163 uV rms | ff_85 | schematic |
+| comparator decision at 0.16 mV overdrive | at most 12 ns | 0.63 to 2.97 ns | ss_85 | extracted comparator |
+| DAC switches' time constant, bits 256 to 16 (project rows, ss_m20 and ss_85) | at most 2.5 ns | 2.17 ns (VREFT), 2.14 ns (VREFB) | ss_85 | transistors, extracted DAC |
+| power from VDD and VDDH at 2 MS/s, single mode | at most 2.4 mW | 0.973 mW | tt only | transistors, logic as cells |
+| comparator noise (estimate from .noise) | at most 250 uV (stretch) | 99 to 139 uV rms | ff_85 | extracted comparator |
 | DAC DNL from the extracted weights, no mismatch | at most 0.8 LSB | 0.046 to 0.064 LSB | ff_85 | extracted layout |
 | drawn Cs in units of the drawn DAC's unit (project row) | 98.5 to 99.5 | 98.72 to 99.01 | ss_m20 | extracted layout |
-| area of the drawn DAC and of Cs | reported | 16,422 and 3,226 um2 | | layout |
-| comparator offset before trim, sigma of 30 samples | reported | 1.05 mV | tt | schematic, mismatch |
+| area of the drawn DAC, Cs and comparator | reported | 16,422, 3,226 and 3,808 um2 | | layout |
+| comparator offset before trim, sigma of 30 samples | reported | 0.75 mV | tt | extracted comparator, mismatch |
 | reference buffers' input offset, sigma of 30 samples | reported | 1.98, 1.80, 3.85 mV (VREFT, VREFM, VREFB) | tt | schematic, mismatch |
 | logic testbench failures, unknown outputs after reset | 0 and 0 | 0 and 0 (1886 conversions in 32 rows and 15 resets) | | RTL, gate netlist |
 | routing violations, setup and hold slack at 24 MHz, 5 % derate | 0, at least 0, at least 0 | 0, 0.165 ns, 0.151 ns | slow, fast | routed logic |
@@ -75,12 +76,12 @@ at nominal trims, which is their state in steady running. At tt (vrefm 13, rcal 
 | channel | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | input (V) | 0.050 | 0.600 | 1.150 | 1.700 | 2.300 | 2.850 | 3.400 | 3.950 | 3.950 | 3.400 | 2.850 | 2.300 | 1.700 | 1.150 | 0.600 | 0.050 |
-| code | 25 | 163 | 300 | 437 | 587 | 724 | 862 | 999 | 999 | 862 | 724 | 587 | 437 | 300 | 162 | 25 |
-| error (LSB) | +0.5 | +1.0 | +0.5 | 0.0 | 0.0 | -0.5 | 0.0 | -0.5 | -0.5 | 0.0 | -0.5 | 0.0 | 0.0 | +0.5 | 0.0 | +0.5 |
+| code | 25 | 162 | 299 | 437 | 587 | 724 | 862 | 999 | 999 | 862 | 724 | 587 | 437 | 299 | 162 | 25 |
+| error (LSB) | +0.5 | 0.0 | -0.5 | 0.0 | 0.0 | -0.5 | 0.0 | -0.5 | -0.5 | 0.0 | -0.5 | 0.0 | 0.0 | -0.5 | 0.0 | +0.5 |
 
-The model, at the same trims, gave the near channels' codes except at 0.600 V and 1.150 V, one code
-lower. The calibrated trims were vrefm 12 to 14 and rcal 15 to 17 over the corners, the same as the
-model's own first solve at every corner. Every frame's CH_ID named the channel that the logic was
+The model, at the same trims, gave the near channels' codes at all eight inputs. The calibrated trims
+were vrefm 12 to 14 and rcal 15 or 16 over the corners, the same as the model's own first solve at
+every corner. The largest error, 1.5 LSB, is at 3.950 V at ff_85 (code 1001 on channels 7 and 8). Every frame's CH_ID named the channel that the logic was
 asked to convert. Channel 15's CS node, read before edge 1 of row frames 1 and 15 and stretched to
 its 7.5 us hold, moved 0.385 mV at ff_85, where S_CH leaks into the node, and at most 0.045 mV at the
 other corners. `make hold` and `make crosstalk` take the two sweeps outside CI (datasheet).
@@ -97,6 +98,30 @@ carry that over-count alike, and the ratio between them is the drawn one. The st
 edge of Cs adds almost one unit, so 98 units with the CS node's junctions and diode make the 100 units
 that the full scale needs (design notes). Each cell has its own configuration (`signoff/prism_cdac.toml`,
 `signoff/prism_cs.toml`), which passes DRC in KLayout and Magic, LVS, and its own row.
+
+### Comparator
+
+The comparator (`layout/prism_comparator.png`, 57.0 by 66.8 um) is drawn by the kit's own device
+generators in Magic (`layout/prism_comparator.tcl` with its two parts). The preamplifier's input pair is
+one common-centroid row of two-finger units, A B B A A B B A, with a dummy finger at each end and the
+tail on the same axis; its poly loads are interleaved segments; and the latch's pairs, reset switches
+and capacitors are mirrored about the same axis, each part in its own guard ring. Its configuration
+(`signoff/prism_comparator.toml`) passes DRC in KLayout and Magic, LVS, the LEF check and the decision
+row on the extraction at the five corners, and every whole-circuit bench of `signoff/prism.toml`
+simulates the extraction. The schematic keeps no estimated wire loads of its own.
+`make comparator` at commit 4d6d465 ran each bench on both views:
+
+| figure | schematic | extracted | worst corner |
+|---|---|---|---|
+| decision time at 0.16 mV overdrive, four decisions a corner (limit 12 ns) | 0.47 to 1.75 ns | 0.63 to 2.98 ns | ss_85 |
+| input offset before trim, sigma of 30 samples at tt | 1.05 mV | 0.75 mV | |
+| input-referred noise, estimate from .noise | 114 to 165 uV rms | 99 to 139 uV rms | ff_85 |
+| preamplifier gain at 1 kHz | 10.0 to 12.0 | 10.7 to 12.8 | ff_85 |
+| capacitance at INP, the load on TOP | 368 to 397 fF | 417 to 453 fF | sf_m20 |
+
+The extraction, with its wiring's capacitance, decides more slowly and still within a quarter of its
+limit. Its preamplifier gain is 5 to 7 % higher and its noise estimate lower; the cause was not traced.
+The load on TOP grows by about 50 fF, 0.4 % of TOP's 13 pF, which the gain trim takes up.
 
 The convert bench converts the two calibration inputs on channel 0 on transistors at nominal trims,
 which gives the raw error and the calibration's first solve, and makes the correction step on the model
@@ -165,24 +190,25 @@ at least 10 steps inside either end of their reach.
 
 ### CI time
 
-`make test` took 5729 s (95.5 minutes) on 8 cores in the run above, against an aim of 30 minutes, and its
-processes used 506 CPU minutes, against 190 (the `times` line of `.ci/run`). A 2-core machine would need
-at least 253 minutes, past CI's limit of 2 hours; that is an estimate, and no 2-core run was made. Both
+`make test` took 4849 s (80.8 minutes) on 8 cores in the run above, against an aim of 30 minutes, and its
+processes used 518 CPU minutes, against 190 (the `times` line of `.ci/run`). A 2-core machine would need
+at least 259 minutes, past CI's limit of 2 hours; that is an estimate, and no 2-core run was made. Both
 aims are missed and stand on the pending list.
 
 The column doubles the cost of a simulated frame: a pass has 10,737 equations against 5,219 for the
-single channel and about 1,890 MOS against 920, at about the same number of time points (17,653 to
-19,631 accepted for the pass at nominal trims). The convert bench is the long path. Its pass at nominal
-trims (8 frames) took 30 to 33 minutes under CI's load, about 23 of them on a core, and its row pass
-(17 frames, 32,715 to 35,407 accepted time points) then took 41 to 46 minutes, nearly all on a core. The
-whole bench took 76 minutes at each corner. The faults rerun the model bench at every corner after the
-rows, 16 minutes more. The row costs about two of the column's passes at nominal trims, or four of the
-single channel's.
+single channel and about 1,890 MOS against 920 (design notes). The convert bench is the long path. Its
+pass at nominal trims (8 frames) took 26 to 29 minutes under CI's load and its row pass (17 frames) 40
+to 42 minutes, so the whole bench took about 72 minutes at each corner. These two passes are about 350
+of the 518 CPU minutes, and both are needed at every corner by the rows that they feed (raw error from
+the first, and code span, transfer error, channel match, hold droop and the model's agreement from
+the second). The faults rerun the model bench at every corner after the rows, 9 minutes more. The 350
+minutes are an estimate from the two passes' wall times, since CI keeps no CPU time for each bench.
 
-`make signoff` gives each bench run at most two cores and runs as many at once as there are cores, and
-the block runs run at nice 10 behind the whole-circuit passes (a change after the run above, which only
-moves the schedule). Each column pass holds about 1.3 GB, so running other simulations beside the
-sign-off can run the machine out of memory.
+`make signoff` gives each bench run at most two cores and runs as many at once as there are cores. It
+starts `signoff/prism.toml` first and runs the three drawn blocks' configurations beside it on two cores.
+The run above took 14.7 minutes less than the one at commit e84617e (95.5 minutes); how much of that
+came from the new order was not measured on its own. Each column pass
+holds about 1.3 GB, so running other simulations beside the sign-off can run the machine out of memory.
 
 What is still open is listed in `signoff/pending`, and the design review's tests are in
 `doc/design_review.rst`. The crossed corners, which run outside CI, are in `doc/crossed-corners.md`.
@@ -204,7 +230,9 @@ Other targets:
 | `make model CORNER=ss_m20` | the model on that corner's block runs: SNDR, DNL and INL met by 99 of 100 seeds, and the design review's model runs |
 | `make calibrate CORNER=ss_m20` | converts the two calibration inputs on the model at that corner and prints both trims (`vrefm=14 rcal=15`) |
 | `make plots RUN=...` | redraws the datasheet's curves from a finished `make test`, naming the run |
-| `make layout` | draws the capacitor DAC and the sampling capacitor into `build/layout/` and redraws `layout/prism_cdac.png` and `layout/prism_cs.png` |
+| `make layout` | draws the capacitor DAC, the sampling capacitor and the comparator into `build/layout/` and redraws their pictures in `layout/` |
+| `make views` | writes a LEF abstract of each drawn block into `build/views/` |
+| `make comparator` | the drawn comparator beside its schematic at every corner: decision time, offset (30 samples at tt), noise estimate and the load on TOP |
 | `make mismatch` | the convert bench at tt over eight fixed mismatch seeds, each calibrated on its own circuit, one run a core |
 | `make hold` | rows in row scan at ss_85 and ff_85 with channel 15 at 0.05 V and at 3.95 V and its pixel stepped by 4.0 V after the sample: its code and its CS node's move |
 | `make crosstalk` | a row at ss_85 and ff_85 with mid-scale channels between neighbours at 0.05 V and 3.95 V in turn: their codes and TOP's residue before each share |

@@ -15,9 +15,9 @@ the line; the DAC, the comparator, the references and the logic serve all sixtee
 
 Every figure below names its source: the model (Python, on block simulations of the same corner), the
 schematic, transistors (the whole converter with all sixteen channels in ngspice with its logic), or the
-extracted layout (the drawn capacitor DAC and sampling capacitors, extracted by Magic). Unless a line
-says otherwise, every figure comes from the `.ci/run` of commit e84617e on 2026-12-21 on a clean clone,
-which ran `signoff run` on the three configurations over their corners.
+extracted layout (the drawn capacitor DAC, sampling capacitors and comparator, extracted by Magic). Unless
+a line says otherwise, every figure comes from the `.ci/run` of commit e39ebcb on 2026-12-21 on a clean
+clone, which ran `signoff run` on the four configurations over their corners.
 
 ## Pins
 
@@ -134,7 +134,7 @@ The transfer-error budget of the column, in LSB at PIX (the limit is 3 LSB):
 |---|---|---|
 | offset after calibration | 0.6 | vrefm in whole LSB, four levels a calibration input |
 | gain after calibration | 0.73 | rcal in 0.25 % steps, at the outermost test inputs |
-| INL against the two-point line | 0.6 | the model's worst, 0.598 LSB (sf_m20) |
+| INL against the two-point line | 0.6 | the model's worst, 0.596 LSB (sf_m20) |
 | reference droop | 0.25 | steady running; the first row after an idle spell discarded |
 | hold droop | 0.25 | channel 15's CS node over 7.5 us (1.0 mV) |
 | crosstalk | 0.1 | TOP's reset residue and the pads' memory |
@@ -152,21 +152,21 @@ Each range runs from the best to the worst corner, and the worst corner is named
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| code span for 0 to 4.0 V, after calibration on channel 0, over one row's 16 conversions | at least 980 codes | 998.94 to 1000.51 codes | tt, ff_85 | transistors, extracted DAC and Cs |
-| transfer error at the eight inputs, each on a near and a far channel | within +-3 LSB | 1.0 LSB at every corner | | transistors, extracted DAC and Cs |
-| raw error at the calibration inputs, nominal trims, channel 0 | at most 16 LSB | 3.5 to 4.5 LSB (offset -3.1 to -3.5 LSB, gain -0.31 to +0.14 %) | ss_m20, ss_85 | transistors, extracted DAC and Cs |
-| model against the near channels at the eight inputs, same trims | within +-1.5 LSB | 1 code at every corner | | model and transistors |
-| near against far channel at the same input | at most 1 code | 1 code at every corner | | transistors |
+| code span for 0 to 4.0 V, after calibration on channel 0, over one row's 16 conversions | at least 980 codes | 998.98 to 1001.23 codes | ss_85 | transistors, extracted DAC, Cs and comparator |
+| transfer error at the eight inputs, each on a near and a far channel | within +-3 LSB | 0.5 to 1.5 LSB | ff_85 | transistors, extracted DAC, Cs and comparator |
+| raw error at the calibration inputs, nominal trims, channel 0 | at most 16 LSB | 3.75 to 4.75 LSB (offset -3.1 to -3.8 LSB, gain -0.31 to +0.11 %) | ss_85 | transistors, extracted DAC, Cs and comparator |
+| model against the near channels at the eight inputs, same trims | within +-1.5 LSB | 0 to 1 code | ss_m20 | model and transistors |
+| near against far channel at the same input | at most 1 code | 0 to 1 code | ss_m20 | transistors |
 | channel 15's CS node over its 7.5 us hold, pixel held | at most 1.0 mV | 0.014 to 0.385 mV | ff_85 | transistors, extracted Cs |
-| \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.507 to 0.554 LSB, no missing code | tt | model, extracted DAC and Cs |
-| SNDR, 97.17 kHz full-range sine, 4096 samples, met by 99 of 100 seeds | at least 55 dB (58 dB stretch) | 58.32 to 59.39 dB | ff_85 | model |
-| \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.420 to 0.595 LSB, missed at sf_m20 and ff_85 | sf_m20 | model |
+| \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.491 to 0.538 LSB, no missing code | sf_m20 | model, extracted DAC and Cs |
+| SNDR, 97.17 kHz full-range sine, 4096 samples, met by 99 of 100 seeds | at least 55 dB (58 dB stretch) | 58.81 to 59.59 dB | ff_85 | model |
+| \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.419 to 0.596 LSB, missed at sf_m20 and ff_85 | sf_m20 | model |
 | phase margin of each reference buffer, fed through the ladder and its mux at trim codes 0, 16, 31 | at least 55 deg | 64.6 to 79.5 deg | ss_85 | transistors |
-| comparator decision at 0.16 mV overdrive | at most 12 ns | 0.47 to 1.76 ns | ss_85 | schematic |
-| DAC switches' time constant, bits 256 to 16, each half | at most 2.5 ns | 1.88 ns (ss_m20), 2.17 ns (ss_85) | ss_85 | transistors, extracted DAC |
-| power from VDD and VDDH at 2 MS/s, single mode | at most 2.4 mW | 0.972 mW | tt only | transistors, logic as cells |
-| comparator noise, input-referred | reported (250 uV stretch) | 113 to 163 uV rms, an estimate from .noise | ff_85 | schematic |
-| comparator offset before trim, sigma of 30 samples | reported | 1.05 mV | tt only | schematic, mismatch |
+| comparator decision at 0.16 mV overdrive | at most 12 ns | 0.63 to 2.97 ns | ss_85 | extracted comparator |
+| DAC switches' time constant, bits 256 to 16, each half | at most 2.5 ns | 2.17 ns (VREFT), 2.14 ns (VREFB) | ss_85 | transistors, extracted DAC |
+| power from VDD and VDDH at 2 MS/s, single mode | at most 2.4 mW | 0.973 mW | tt only | transistors, logic as cells |
+| comparator noise, input-referred | reported (250 uV stretch) | 99 to 139 uV rms, an estimate from .noise | ff_85 | extracted comparator |
+| comparator offset before trim, sigma of 30 samples | reported | 0.75 mV | tt only | extracted comparator, mismatch |
 | reference buffers' input offset, sigma of 30 samples | reported | 1.98, 1.80 and 3.85 mV (VREFT, VREFM, VREFB) | tt only | schematic, mismatch |
 | DAC DNL from the extracted weights, no mismatch | at most 0.8 LSB | 0.046 to 0.064 LSB | ff_85 | extracted layout |
 | drawn Cs in units of the drawn DAC's mean unit | 98.5 to 99.5 | 98.72 to 99.01 | ss_m20 | extracted layout |
@@ -226,18 +226,18 @@ block runs that the same bench makes at its corner:
 
 The model's unit mismatch is 0.5 % per unit, drawn from fixed seeds. The kit gives 0.16 % for the
 8.9 um2 unit (0.47 % over the square root of the area). Static linearity is taken on inputs held until
-the pads repeat from frame to frame. Against the transistors the model gives the same eight codes at tt
-and ss_m20, and reads one code high at one of the eight inputs at ss_85, sf_m20 and ff_85.
+the pads repeat from frame to frame. Against the transistors the model gives the same eight codes at tt,
+and differs by one code at one or two of the eight inputs at each of the other corners.
 
 The pads' memory, from the model bench at each corner:
 
 | corner | VREFT, VREFM, VREFB below unloaded at a held 3.8 V (mV) | edge of code 962 moved by it (LSB) |
 |---|---|---|
-| tt | 0.261, -0.280, -0.204 | -0.452 |
+| tt | 0.262, -0.280, -0.205 | -0.453 |
 | ss_m20 | 0.337, -0.363, -0.267 | -0.585 |
-| ss_85 | 0.368, -0.397, -0.301 | -0.632 |
+| ss_85 | 0.368, -0.397, -0.300 | -0.631 |
 | sf_m20 | 0.255, -0.271, -0.195 | -0.441 |
-| ff_85 | 0.205, -0.220, -0.160 | -0.359 |
+| ff_85 | 0.205, -0.220, -0.160 | -0.360 |
 
 The calibration takes this out with the gain and offset.
 
@@ -259,6 +259,53 @@ cell and 44 dummies (`make layout`, which redraws both pictures):
 
 ![Drawn sampling capacitor](../layout/prism_cs.png)
 
+The drawn comparator (`make layout`, which redraws its picture), the preamplifier below and the latch
+above, on one axis:
+
+![Drawn comparator](../layout/prism_comparator.png)
+
+## Drawn blocks
+
+Three blocks are drawn and signed off on their own, each with its configuration in `signoff/`: DRC in
+KLayout and Magic, LVS, extraction and the block's rows. `make views` writes a LEF abstract of each into
+`build/views/`, which the configuration lists and signoff's LEF check compares with the layout. The sizes
+and pins below are those of the LEF views at commit e39ebcb.
+
+| block | size (um) | pins on met2 | pins on met4 |
+|---|---|---|---|
+| prism_cdac | 152.82 x 107.46 | B8A, B8B .. B2A, B2B, B1A, B1B, B0, BD on the lower edge, VSS | TOP |
+| prism_cs | 72.18 x 44.70 | VSS | CS |
+| prism_comparator | 57.00 x 66.81 | INP, INN, IBIAS on the lower edge, CLK, OUT on the upper edge, VDD on the left side, VSS on the right side | |
+
+The comparator is drawn by the kit's own device generators in Magic, in two parts on one vertical axis.
+The preamplifier's input pair is one row of 18 fingers of 10 um, in two-finger units ordered A B B A A B
+B A round shared drains, with a dummy finger at each end, and its tail is the row below it on the same
+axis, with one finger of the bias diode at each end. A p-tap ring round both is tied to VSS. The two
+poly loads are six 11 um segments of res_high_po, interleaved A B A B A B, and the clamps and load
+capacitors are mirrored about the axis. The latch's input pair, cross-coupled pairs and reset switches
+are mirrored about the same axis, inside their own p-tap ring and n-well taps, and the SR latch's kit
+cells (inv_1, nor2_1, buf_2 and two tap cells, from the kit's GDS) sit in a row turned over so that its
+n-well joins the pfets'. Three departures from exact symmetry are known: aon's drain tracks are about
+2.6 um longer than aop's, because the A units are the outer ones, xn and xp cross one above the other,
+and the SR latch's q and qb routes and the output buffer sit on one side only.
+
+The extraction against the schematic, from `make comparator` at commit 4d6d465 (each bench at the five
+corners on both views, the offset from 30 mismatch samples at tt):
+
+| figure | schematic | extracted | worst corner |
+|---|---|---|---|
+| decision time at 0.16 mV overdrive, four decisions a corner (limit 12 ns) | 0.47 to 1.75 ns | 0.63 to 2.98 ns | ss_85 |
+| input offset before trim, sigma of 30 samples at tt | 1.05 mV | 0.75 mV | |
+| input-referred noise, estimate from .noise | 114 to 165 uV rms | 99 to 139 uV rms | ff_85 |
+| preamplifier gain at 1 kHz | 10.0 to 12.0 | 10.7 to 12.8 | ff_85 |
+| capacitance at INP, the load on TOP | 368 to 397 fF | 417 to 453 fF | sf_m20 |
+
+The extraction, with its wiring's capacitance, decides more slowly and still within a quarter of its
+12 ns at ss_85. Its preamplifier gain is 5 to 7 % higher and its noise estimate lower, and its offset
+sigma is lower too; neither difference was traced to its cause. The load on TOP grows by about 50 fF,
+0.4 % of TOP's 13 pF, which the gain trim takes up. The systematic offset from the block runs of the CI
+run above is -0.004 to -0.003 mV at four corners and +0.096 mV at ff_85.
+
 ## Area and power
 
 | part | area | power at tt, 2 MS/s |
@@ -266,10 +313,11 @@ cell and 44 dummies (`make layout`, which redraws both pictures):
 | capacitor DAC (drawn) | 16,422 um2 (152.8 x 107.5 um) | |
 | sampling capacitor (drawn), one a channel | 3,226 um2, 51,623 um2 for 16 | |
 | logic (routed by the stock flow) | 11,661 um2 die, 3,964 um2 of cells | |
-| analog blocks other than the capacitors | not drawn | |
-| VDD (core, logic, sequencer, comparator, references) | | 0.940 mW (0.522 mA) |
+| comparator (drawn) | 3,808 um2 (57.0 x 66.8 um) | |
+| other analog blocks | not drawn | |
+| VDD (core, logic, sequencer, comparator, references) | | 0.941 mW (0.523 mA) |
 | VDDH (front end, level shifters) | | 0.031 mW (6.2 uA) |
-| both supplies | | 0.972 mW, against 2.4 mW |
+| both supplies | | 0.973 mW, against 2.4 mW |
 | VREF14 (bench reference, not counted) | | 0.014 mW (10.2 uA) |
 
 The power bench runs the logic as its sky130_fd_sc_hd transistor netlist in single mode on channel 0,
@@ -287,5 +335,5 @@ one a frame; it was not simulated for power.
   largest at sf_m20.
 - The CI run takes longer than its aims of 30 minutes and 190 CPU minutes, because the column doubles the
   cost of every simulated frame (README).
-- Only the two capacitors are drawn. Every other block was simulated from its schematic with estimated
-  wire loads, and the comparator's drawn version is still to come.
+- Only the two capacitors and the comparator are drawn. Every other block was simulated from its
+  schematic with estimated wire loads.
