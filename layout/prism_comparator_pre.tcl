@@ -152,7 +152,7 @@ proc prism_pre::draw {} {
     rect m1 11.2 9.365 11.725 9.85
 
     # DRAINS: TWO TRACKS THAT SWAP AT THE AXIS, SO AON AND AOP HAVE THE SAME NEIGHBOURS
-    # The A units are the outer ones, so aon's tracks are about 2.6 um longer than aop's.
+    # The A units are the outer ones: aop's upper track runs on past its last drain to the mirror of aon's end.
     foreach {unit y} {0 20.7 3 20.7 1 22.3 2 22.3 5 20.7 6 20.7 4 22.3 7 22.3} {
         set x [expr {(2 * $unit - 7) * $pitch}]
         rect m1 [expr {$x - 0.15}] 19.6 [expr {$x + 0.15}] [expr {$y + 0.13}]
@@ -165,7 +165,7 @@ proc prism_pre::draw {} {
     rect m1 -0.75 21.35 0.75 21.65
     rect m1 0.45 21.35 0.75 22.43
     via1 0.6 22.3
-    rect m2 -6.65 22.1 0.15 22.5                       ;# aop, left half
+    rect m2 -9.23 22.1 0.15 22.5                       ;# aop, left half
     rect m2 -0.15 20.5 0.15 22.5
     rect m2 -0.15 20.5 13.7 20.9                       ;# aop, right half
 

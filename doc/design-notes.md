@@ -303,3 +303,10 @@ The systematic part is the trim that the calibration chose at each corner in the
 - Cause: the 2.1 um plates leave no room for other met3 inside the MIM's keep-out.
 - Fix: each top plate is taken up on met4 and down again through via3 and via2 beside the plate, on
   mirrored straps, so dp and dn keep equal wiring.
+
+## aon's drain tracks were longer than aop's
+
+- Symptom: in the extraction of commit e39ebcb aon carried 27.71 fF of wiring and aop 27.55 fF.
+- Cause: in the pair's A B B A A B B A order the A units (aon's drains) are the outer ones, so aon's
+  upper track reached x = 9.23 um while aop's stopped at its last drain, at -6.65 um.
+- Fix: aop's upper track runs on to -9.23 um, the mirror of aon's end. Both nets then carry 27.82 fF.
