@@ -285,7 +285,7 @@ poly loads are six 11 um segments of res_high_po, interleaved A B A B A B, and t
 capacitors are mirrored about the axis. The latch's input pair, cross-coupled pairs and reset switches
 are mirrored about the same axis, inside their own p-tap ring and n-well taps, and the SR latch's kit
 cells (inv_1, nor2_1, buf_2 and two tap cells, from the kit's GDS) sit in a row turned over so that its
-n-well joins the pfets'. In the extraction (`signoff run --only pex` at commit CURRENT), aon and aop each
+n-well joins the pfets'. In the extraction (signoff's pex of commit 13d031d), aon and aop each
 carry 27.82 fF of wiring and dp and dn 5.98 fF each. xn carries 7.12 fF against 6.93 fF on xp, because
 the two cross links pass one above the other, and the SR latch's q and qb routes and the output buffer
 sit on one side only.
