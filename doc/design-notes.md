@@ -287,14 +287,14 @@ The systematic part is the trim that the calibration chose at each corner in the
 
 ## Magic's generator in the preamplifier's script
 
-- Symptom: while the preamplifier was drawn, two-finger and wider devices came out wrong under
+- Symptom: while the preamplifier was drawn, its multi-finger devices came out wrong under
   `units microns`, and a GDS written after `drc style drc(full)` came back from extraction with its
   loads as res_generic_po and no resistors found.
-- Cause: the kit's generator procedures work in internal units, and the DRC style change also changed
-  what Magic wrote for the high-resistance poly.
-- Fix: the script draws in internal units and restores the user's units at its end, and the top script
-  writes the GDS before any DRC is run. Both were seen in the runs that drew the part, not reduced
-  further.
+- Cause: not pinned down. The latch's script draws its multi-finger devices under `units microns` and
+  passes LVS, so the first may depend on the generator's parameters; the DRC style change evidently
+  changed what Magic wrote for the high-resistance poly.
+- Fix: the preamplifier's script draws in internal units and restores the user's units at its end, and
+  the top script writes the GDS before any DRC is run. Both were seen in the runs that drew the part.
 
 ## The latch's integration capacitors needed their top plates brought out
 
