@@ -195,16 +195,18 @@ processes used 460 CPU minutes, against 190 (the `times` line of `.ci/run`). A 2
 at least 230 minutes, past CI's limit of 2 hours; that is an estimate, and no 2-core run was made. Both
 aims are missed and stand on the pending list.
 
-The column doubles the cost of a simulated frame: a pass has 10,737 equations against 5,219 for the
-single channel and about 1,890 MOS against 920 (design notes). The convert bench is the long path. Its
-pass at nominal trims (8 frames) took 21 to 23 minutes under CI's load and its row pass (17 frames) 37
-to 40 minutes, so the whole bench took 59 to 64 minutes at each corner. These two passes are about 300
-of the 460 CPU minutes, an estimate from their wall times, since CI keeps no CPU time for each bench.
-Both are needed at every corner by the rows that they feed: the raw error comes from the first, and the
-code span, transfer error, channel match, hold droop and the model's agreement from the second. The
-block runs that give the model its parameters cost about 5 CPU minutes a set (287 s on one core at tt),
-and the convert bench, the model bench and the load fault each run a set at every corner. The faults
-rerun the model bench at every corner after the rows, 10.5 minutes more.
+The column doubles the cost of a simulated frame: a pass has 11,030 equations against 5,219 for the
+single channel and 1,955 MOS in ngspice's inventory against about 920 (design notes). The convert bench
+is the long path. Its pass at nominal trims (8 frames) took 21 to 23 minutes under CI's load and its row
+pass (17 frames) 37 to 40 minutes, so the whole bench took 59 to 64 minutes at each corner. By ngspice's
+own count the ten passes took 303.6 of the 460 CPU minutes. Both are needed at every corner by the rows
+that they feed: the raw error comes from the first, and the code span, transfer error, channel match,
+hold droop and the model's agreement from the second. Step ceilings of 2 to 20 ns, trtol, bypass and Gear
+integration were tried on the first three frames of the row at tt, and none cuts the cost without moving
+a judged figure (design notes). The block runs that give the model its parameters cost about 5 CPU
+minutes a set (287 s on one core at tt), and the convert bench, the model bench and the load fault each
+run a set at every corner. The faults rerun the model bench at every corner after the rows, 10.5 minutes
+more.
 
 `make signoff` gives each bench run at most two cores and runs as many at once as there are cores. It
 starts `signoff/prism.toml` first and runs the three drawn blocks' configurations beside it on two cores.

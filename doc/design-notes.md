@@ -310,3 +310,38 @@ The systematic part is the trim that the calibration chose at each corner in the
 - Cause: in the pair's A B B A A B B A order the A units (aon's drains) are the outer ones, so aon's
   upper track reached x = 9.23 um while aop's stopped at its last drain, at -6.65 um.
 - Fix: aop's upper track runs on to -9.23 um, the mirror of aon's end. Both nets then carry 27.82 fF.
+
+## CI stays past its aims of 30 minutes and 190 CPU minutes
+
+- Symptom: `make test` took 75.0 minutes on 8 cores and 460 CPU minutes in the CI run of commit 5daadf3.
+- Cause: the convert bench's column passes. By ngspice's own count (`rusage all`) in that run, the passes
+  at nominal trims took 1264 to 1408 s of CPU at the five corners and the row passes 2219 to 2412 s,
+  303.6 CPU minutes for the 125 frames. That is more than the aim for the whole run. The row pass at tt
+  has 11,030 equations and 1,955 BSIM4 devices, and took 159,829 iterations at 11 ms each, three quarters
+  of it in device evaluation. The row needs the trims that the first pass gives, so one corner's two
+  passes run one after the other, about 60 minutes on one core against the aim of 30 for the whole run.
+- Every frame feeds a row at every corner. The raw error comes from the pass at nominal trims, and the
+  code span, transfer error, channel match, hold droop and model agreement come from the row. The
+  specification keeps every analog block as transistors with no ideal delay between the blocks, so the
+  sequencer (750 of the MOS) cannot be replaced by characterised delays.
+- Tried on the row deck of that run at tt, stopped at 1.7 us (the reset and two frames), with signoff's
+  start-up lines and one thread, four to seven runs at a time on 8 cores:
+
+| change | iterations | accepted points | analysis time | codes | VREFM pad at the end |
+|---|---|---|---|---|---|
+| none (run twice) | 30,366 | 6,470 | 380 s, 312 s | 25 25 162 | 0.8924650 V |
+| trtol = 7 in place of 1 | 30,366 | 6,470 | 386 s | 25 25 162 | 0.8924650 V |
+| 2 ns step ceiling | 29,012 | 5,951 | 318 s | 25 25 162 | 0.8924650 V |
+| 5 ns step ceiling | 28,400 | 5,710 | 281 s | 25 25 162 | 0.8924650 V |
+| 20 ns step ceiling | 28,309 | 5,687 | 273 s | 25 25 162 | 0.8924650 V |
+| bypass=1 | 30,925 | 6,460 | 292 s | 25 25 162 | 0.8925964 V |
+| bypass=1 and method=gear | 40,883 | 8,670 | 307 s | 25 25 162 | 0.8923141 V |
+
+- The two runs of the same deck differ by 20 % in analysis time at the same iterations, because the load
+  on the machine changed, so the iterations are the measure. trtol leaves every step where it was, and
+  the steps near each clock edge are set by the breakpoints of the clock and of the logic's bridges. The
+  ceilings save at most 7 % of the iterations and move channel 15's CS node by up to 5 uV at its first
+  hold read, a fifth of the 0.024 mV hold droop at tt. bypass=1 moves the VREFM pad by 0.13 mV (0.03 LSB
+  at PIX), and it gave wrong codes in a whole pass before (the entry on the 52-minute sign-off).
+- Fix: none. Each change above either keeps the cost or moves a figure that a row judges, so the aims
+  stay on the pending list with the figures of the CI run named in the README.
