@@ -195,7 +195,8 @@ namespace eval prism_latch {
     both via2 5.65 3.9
 
     # XN AND XP
-    # The two cross links are mirror images in x, stacked in y: one must pass the other.
+    # The two cross links are mirror images in x, stacked in y: one must pass the other. A VSS shield below
+    # them mirrors the ring above, so that each link has the other on one side and VSS on the other at 0.185 um.
     mirror m2 3.07 5.27 3.33 9.9
     mirror m2 1.79 9.6 3.33 9.9
     both via1 3.2 5.4
@@ -206,12 +207,13 @@ namespace eval prism_latch {
     mirror m2 2.32 6.06 2.58 8.79
     both via1h 2.45 6.19
     both via1h 2.45 8.63
-    rect m1 -3.33 6.62 2.58 6.88
-    rect m1 -2.58 7.12 3.33 7.38
-    via1 3.2 7.25
-    via1 -2.45 7.25
-    via1 -3.2 6.75
-    via1 2.45 6.75
+    rect m1 -5.795 6.465 5.795 6.725
+    rect m1 -3.33 6.91 2.58 7.17
+    rect m1 -2.58 7.41 3.33 7.67
+    via1 3.2 7.54
+    via1 -2.45 7.54
+    via1 -3.2 7.04
+    via1 2.45 7.04
     mirror m1 3.085 10.9 3.315 11.27
     both via1h 3.2 11.14
     mirror m2 3.07 11.01 3.33 13.355
