@@ -109,12 +109,12 @@ and capacitors are mirrored about the same axis, each part in its own guard ring
 (`signoff/prism_comparator.toml`) passes DRC in KLayout and Magic, LVS, the LEF check and the decision
 row on the extraction at the five corners, and every whole-circuit bench of `signoff/prism.toml`
 simulates the extraction. The schematic keeps no estimated wire loads of its own.
-`make comparator` at commit 57c714b ran each bench on both views:
+`make comparator` at commit 5931983 ran each bench on both views:
 
 | figure | schematic | extracted | worst corner |
 |---|---|---|---|
-| decision time at 0.16 mV overdrive, four decisions a corner (limit 12 ns) | 0.47 to 1.75 ns | 0.63 to 2.97 ns | ss_85 |
-| input offset before trim, sigma of 30 samples at tt | 1.05 mV | 0.75 mV | |
+| decision time at 0.16 mV overdrive, four decisions a corner (limit 12 ns) | 0.47 to 1.75 ns | 0.65 to 2.96 ns | ss_85 |
+| input offset before trim, sigma of 30 samples at tt | 1.05 mV | 0.74 mV | |
 | input-referred noise, estimate from .noise | 114 to 165 uV rms | 99 to 139 uV rms | ff_85 |
 | preamplifier gain at 1 kHz | 10.0 to 12.0 | 10.7 to 12.8 | ff_85 |
 | capacitance at INP, the load on TOP | 368 to 397 fF | 417 to 453 fF | sf_m20 |

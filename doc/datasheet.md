@@ -285,18 +285,18 @@ poly loads are six 11 um segments of res_high_po, interleaved A B A B A B, and t
 capacitors are mirrored about the axis. The latch's input pair, cross-coupled pairs and reset switches
 are mirrored about the same axis, inside their own p-tap ring and n-well taps, and the SR latch's kit
 cells (inv_1, nor2_1, buf_2 and two tap cells, from the kit's GDS) sit in a row turned over so that its
-n-well joins the pfets'. In the extraction (signoff's pex of commit 13d031d), aon and aop each
-carry 27.82 fF of wiring and dp and dn 5.98 fF each. xn carries 7.12 fF against 6.93 fF on xp, because
-the two cross links pass one above the other, and the SR latch's q and qb routes and the output buffer
-sit on one side only.
+n-well joins the pfets'. In the extraction (signoff's pex of commit 5931983), aon and aop each
+carry 27.82 fF of wiring and dp and dn 6.03 fF each. The two cross links pass one above the other, each
+with VSS metal on its far side, and xn carries 7.45 fF against 7.41 fF on xp. The SR latch's q and qb
+routes and the output buffer sit on one side only.
 
-The extraction against the schematic, from `make comparator` at commit 57c714b (each bench at the five
+The extraction against the schematic, from `make comparator` at commit 5931983 (each bench at the five
 corners on both views, the offset from 30 mismatch samples at tt):
 
 | figure | schematic | extracted | worst corner |
 |---|---|---|---|
-| decision time at 0.16 mV overdrive, four decisions a corner (limit 12 ns) | 0.47 to 1.75 ns | 0.63 to 2.97 ns | ss_85 |
-| input offset before trim, sigma of 30 samples at tt | 1.05 mV | 0.75 mV | |
+| decision time at 0.16 mV overdrive, four decisions a corner (limit 12 ns) | 0.47 to 1.75 ns | 0.65 to 2.96 ns | ss_85 |
+| input offset before trim, sigma of 30 samples at tt | 1.05 mV | 0.74 mV | |
 | input-referred noise, estimate from .noise | 114 to 165 uV rms | 99 to 139 uV rms | ff_85 |
 | preamplifier gain at 1 kHz | 10.0 to 12.0 | 10.7 to 12.8 | ff_85 |
 | capacitance at INP, the load on TOP | 368 to 397 fF | 417 to 453 fF | sf_m20 |

@@ -311,6 +311,15 @@ The systematic part is the trim that the calibration chose at each corner in the
   upper track reached x = 9.23 um while aop's stopped at its last drain, at -6.65 um.
 - Fix: aop's upper track runs on to -9.23 um, the mirror of aon's end. Both nets then carry 27.82 fF.
 
+## xn and xp saw different neighbours
+
+- Symptom: in the extraction of commit 13d031d xn carried 7.12 fF of wiring and xp 6.93 fF.
+- Cause: the two cross links are mirror images in x but pass one above the other. The upper link ran
+  0.475 um below the p-tap ring's metal 1, and the lower one had only the short gate straps below it.
+- Fix: a VSS metal 1 shield below the lower link mirrors the ring above the upper one, and both links sit
+  0.185 um from their VSS neighbour and 0.24 um from each other. In signoff's pex of commit 5931983 xn
+  carries 7.45 fF and xp 7.41 fF, and dp and dn, which cross the shield, 6.03 fF each.
+
 ## CI stays past its aims of 30 minutes and 190 CPU minutes
 
 - Symptom: `make test` took 75.0 minutes on 8 cores and 460 CPU minutes in the CI run of commit 5daadf3.
