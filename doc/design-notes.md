@@ -319,6 +319,9 @@ The systematic part is the trim that the calibration chose at each corner in the
 - Fix: a VSS metal 1 shield below the lower link mirrors the ring above the upper one, and both links sit
   0.185 um from their VSS neighbour and 0.24 um from each other. In signoff's pex of commit 5931983 xn
   carries 7.45 fF and xp 7.41 fF, and dp and dn, which cross the shield, 6.03 fF each.
+- The planted cross-link slip patches these lines, and the clean-clone run of commit 6d00d4c failed its
+  fault check because the patch no longer applied. The patch now draws the second link as a copy of the
+  first at the new height, and LVS refuses it again.
 
 ## CI stays past its aims of 30 minutes and 190 CPU minutes
 
