@@ -258,5 +258,5 @@ Runs
   and its non-overlap figures at ff_85 and sf_m20, and ``startup`` at sf_m20 (dr7_failures 0).
 
 Every block but the DAC, Cs and the comparator was simulated from its schematic with estimated wire
-loads. The comparator was drawn after the runs above. The ``.ci/run`` of commits e39ebcb and 5daadf3 on
-2026-12-21 repeated the sign-off on its extraction and passed (README).
+loads. The comparator was drawn after the runs above. The ``.ci/run`` of commits e39ebcb, 5daadf3 and
+d5e74fb on 2026-12-21 repeated the sign-off on its extraction and passed (README).

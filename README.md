@@ -31,7 +31,7 @@ control on sky130_fd_sc_hd cells. Every analog block is simulated as transistors
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 5daadf3 on 2026-12-21 (`make test`, which
+The figures below come from one run of `.ci/run` on a clean clone of commit d5e74fb on 2026-12-21 (`make test`, which
 runs `signoff run` on the four configurations in `signoff/`; verdict SIGNOFF PASS for prism, prism_cdac, prism_cs and
 prism_comparator). The capacitor DAC, every channel's sampling capacitor and the comparator are drawn
 (`make layout`), and every whole-circuit figure below was simulated on their Magic extractions, with all
@@ -43,25 +43,25 @@ transistors. The model ran on block simulations of the same corner, described in
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| code span for 0 to 4.0 V, after calibration, 16 conversions of one row | at least 980 codes | 998.98 to 1001.23 codes | ss_85 | transistors, extracted DAC, Cs and comparator |
+| code span for 0 to 4.0 V, after calibration, 16 conversions of one row | at least 980 codes | 998.98 to 1001.06 codes | ss_85 | transistors, extracted DAC, Cs and comparator |
 | transfer error at the eight inputs, each on a near and a far channel | within +-3 LSB | 0.5 to 1.5 LSB | ff_85 | transistors, extracted DAC, Cs and comparator |
-| raw error at the calibration inputs, nominal trims, channel 0 | at most 16 LSB | 3.75 to 4.75 LSB | ss_85 | transistors, extracted DAC, Cs and comparator |
-| model against the near channels' codes, same trims | within +-1.5 LSB | 0 to 1 code | all but sf_m20 | model and transistors |
+| raw error at the calibration inputs, nominal trims, channel 0 | at most 16 LSB | 3.50 to 4.75 LSB | ss_85 | transistors, extracted DAC, Cs and comparator |
+| model against the near channels' codes, same trims | within +-1.5 LSB | 0 to 1 code | ss_m20, ss_85, ff_85 | model and transistors |
 | near against far channel, same input (project row) | at most 1 code | 0 to 1 code | ss_m20 | transistors |
 | channel 15's CS node over its 7.5 us hold (project row) | at most 1.0 mV | 0.014 to 0.385 mV | ff_85 | transistors, extracted Cs |
-| \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.489 to 0.528 LSB, no missing code | ss_85 | model |
-| SNDR, 97.17 kHz full-range sine, met by 99 of 100 seeds | at least 55 dB | 58.82 to 59.62 dB | ff_85 | model |
-| SNDR (stretch) | at least 58 dB | met, 58.82 dB at worst | ff_85 | model |
-| \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.419 to 0.595 LSB, missed at sf_m20 and ff_85 | sf_m20 | model |
+| \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.504 to 0.543 LSB, no missing code | ff_85 | model |
+| SNDR, 97.17 kHz full-range sine, met by 99 of 100 seeds | at least 55 dB | 58.71 to 59.63 dB | ff_85 | model |
+| SNDR (stretch) | at least 58 dB | met, 58.71 dB at worst | ff_85 | model |
+| \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.419 to 0.594 LSB, missed at sf_m20 and ff_85 | sf_m20 | model |
 | phase margin of the reference buffers, fed through the ladder and muxes | at least 55 deg | 64.6 to 79.5 deg | ss_85 | transistors |
-| comparator decision at 0.16 mV overdrive | at most 12 ns | 0.63 to 2.97 ns | ss_85 | extracted comparator |
+| comparator decision at 0.16 mV overdrive | at most 12 ns | 0.64 to 2.96 ns | ss_85 | extracted comparator |
 | DAC switches' time constant, bits 256 to 16 (project rows, ss_m20 and ss_85) | at most 2.5 ns | 2.17 ns (VREFT), 2.14 ns (VREFB) | ss_85 | transistors, extracted DAC |
 | power from VDD and VDDH at 2 MS/s, single mode | at most 2.4 mW | 0.973 mW | tt only | transistors, logic as cells |
 | comparator noise (estimate from .noise) | at most 250 uV (stretch) | 99 to 139 uV rms | ff_85 | extracted comparator |
 | DAC DNL from the extracted weights, no mismatch | at most 0.8 LSB | 0.046 to 0.064 LSB | ff_85 | extracted layout |
 | drawn Cs in units of the drawn DAC's unit (project row) | 98.5 to 99.5 | 98.72 to 99.01 | ss_m20 | extracted layout |
 | area of the drawn DAC, Cs and comparator | reported | 16,422, 3,226 and 3,808 um2 | | layout |
-| comparator offset before trim, sigma of 30 samples | reported | 0.75 mV | tt | extracted comparator, mismatch |
+| comparator offset before trim, sigma of 30 samples | reported | 0.74 mV | tt | extracted comparator, mismatch |
 | reference buffers' input offset, sigma of 30 samples | reported | 1.98, 1.80, 3.85 mV (VREFT, VREFM, VREFB) | tt | schematic, mismatch |
 | logic testbench failures, unknown outputs after reset | 0 and 0 | 0 and 0 (1886 conversions in 32 rows and 15 resets) | | RTL, gate netlist |
 | routing violations, setup and hold slack at 24 MHz, 5 % derate | 0, at least 0, at least 0 | 0, 0.165 ns, 0.151 ns | slow, fast | routed logic |
@@ -79,7 +79,7 @@ at nominal trims, which is their state in steady running. At tt (vrefm 13, rcal 
 | code | 25 | 162 | 299 | 437 | 587 | 724 | 862 | 999 | 999 | 862 | 724 | 587 | 437 | 299 | 162 | 25 |
 | error (LSB) | +0.5 | 0.0 | -0.5 | 0.0 | 0.0 | -0.5 | 0.0 | -0.5 | -0.5 | 0.0 | -0.5 | 0.0 | 0.0 | -0.5 | 0.0 | +0.5 |
 
-The model, at the same trims, gave the near channels' codes except at 1.150 V, one code higher. The calibrated trims
+The model, at the same trims, gave the near channels' codes. The calibrated trims
 were vrefm 12 to 14 and rcal 15 or 16 over the corners, the same as the model's own first solve at
 every corner. The largest error, 1.5 LSB, is at 3.950 V at ff_85 (code 1001 on channels 7 and 8). Every frame's CH_ID named the channel that the logic was
 asked to convert. Channel 15's CS node, read before edge 1 of row frames 1 and 15 and stretched to
@@ -190,30 +190,31 @@ at least 10 steps inside either end of their reach.
 
 ### CI time
 
-`make test` took 4500 s (75.0 minutes) on 8 cores in the run above, against an aim of 30 minutes, and its
-processes used 460 CPU minutes, against 190 (the `times` line of `.ci/run`). A 2-core machine would need
-at least 230 minutes, past CI's limit of 2 hours; that is an estimate, and no 2-core run was made. Both
+`make test` took 3892 s (64.9 minutes) on 8 cores in the run above, against an aim of 30 minutes, and its
+processes used 409 CPU minutes, against 190 (the `times` line of `.ci/run`). A 2-core machine would need
+at least 205 minutes, past CI's limit of 2 hours; that is an estimate, and no 2-core run was made. Both
 aims are missed and stand on the pending list.
 
 The column doubles the cost of a simulated frame: a pass has 11,030 equations against 5,219 for the
 single channel and 1,955 MOS in ngspice's inventory against about 920 (design notes). The convert bench
-is the long path. Its pass at nominal trims (8 frames) took 21 to 23 minutes under CI's load and its row
-pass (17 frames) 37 to 40 minutes, so the whole bench took 59 to 64 minutes at each corner. By ngspice's
-own count the ten passes took 303.6 of the 460 CPU minutes. Both are needed at every corner by the rows
-that they feed: the raw error comes from the first, and the code span, transfer error, channel match,
-hold droop and the model's agreement from the second. Step ceilings of 2 to 20 ns, trtol, bypass and Gear
-integration were tried on the first three frames of the row at tt, and none cuts the cost without moving
-a judged figure (design notes). The block runs that give the model its parameters cost about 5 CPU
-minutes a set (287 s on one core at tt), and the convert bench, the model bench and the load fault each
-run a set at every corner. The faults rerun the model bench at every corner after the rows, 10.5 minutes
-more.
+is the long path. Its pass at nominal trims (8 frames) took 20 to 23 minutes under CI's load and its row
+pass (17 frames) 31 to 33 minutes, after the pass at nominal trims, since the row takes its trims from
+it. By ngspice's own count the ten passes took 267.8 of the 409 CPU minutes. Both are needed at every
+corner by the rows that they feed: the raw error comes from the first, and the code span, transfer error,
+channel match, hold droop and the model's agreement from the second. Step ceilings of 2 to 20 ns, trtol,
+bypass and Gear integration were tried on the first three frames of the row at tt, and none cuts the cost
+without moving a judged figure (design notes). The block runs that give the model its parameters cost
+about 5 CPU minutes a set (287 s on one core at tt), and the convert bench, the model bench and the load
+fault each run a set at every corner. The faults rerun the model bench at every corner after the rows.
 
 `make signoff` gives each bench run at most two cores and runs as many at once as there are cores. It
 starts `signoff/prism.toml` first and runs the three drawn blocks' configurations beside it on two cores.
-The CI run of commit e39ebcb, with the same order and circuit but for one wire, took 80.8 minutes and
-518 CPU minutes, so two runs of one design differ by several minutes; the run of commit e84617e, before
-the comparator was drawn and with the configurations in turn, took 95.5 minutes. Each column pass holds
-about 1.3 GB, so running other simulations beside the sign-off can run the machine out of memory.
+Runs of one design differ by several minutes, mostly in how long the same passes take under the machine's
+load. The clean-clone runs of commit 5daadf3 took 75.0 minutes and 460 CPU minutes, its ten passes 303.6
+CPU minutes for iterations within 0.2 % of these, and that of commit 6d00d4c, whose figures equal those
+above, 75.7 minutes and 469 CPU minutes (it failed only on the planted cross-link slip, whose patch no
+longer applied). Each column pass holds about 1.3 GB, so running other simulations beside the sign-off
+can run the machine out of memory.
 
 What is still open is listed in `signoff/pending`, and the design review's tests are in
 `doc/design_review.rst`. The crossed corners, which run outside CI, are in `doc/crossed-corners.md`.

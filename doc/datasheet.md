@@ -16,7 +16,7 @@ the line; the DAC, the comparator, the references and the logic serve all sixtee
 Every figure below names its source: the model (Python, on block simulations of the same corner), the
 schematic, transistors (the whole converter with all sixteen channels in ngspice with its logic), or the
 extracted layout (the drawn capacitor DAC, sampling capacitors and comparator, extracted by Magic). Unless
-a line says otherwise, every figure comes from the `.ci/run` of commit 5daadf3 on 2026-12-21 on a clean
+a line says otherwise, every figure comes from the `.ci/run` of commit d5e74fb on 2026-12-21 on a clean
 clone, which ran `signoff run` on the four configurations over their corners.
 
 ## Pins
@@ -134,7 +134,7 @@ The transfer-error budget of the column, in LSB at PIX (the limit is 3 LSB):
 |---|---|---|
 | offset after calibration | 0.6 | vrefm in whole LSB, four levels a calibration input |
 | gain after calibration | 0.73 | rcal in 0.25 % steps, at the outermost test inputs |
-| INL against the two-point line | 0.6 | the model's worst, 0.595 LSB (sf_m20) |
+| INL against the two-point line | 0.6 | the model's worst, 0.594 LSB (sf_m20) |
 | reference droop | 0.25 | steady running; the first row after an idle spell discarded |
 | hold droop | 0.25 | channel 15's CS node over 7.5 us (1.0 mV) |
 | crosstalk | 0.1 | TOP's reset residue and the pads' memory |
@@ -152,21 +152,21 @@ Each range runs from the best to the worst corner, and the worst corner is named
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| code span for 0 to 4.0 V, after calibration on channel 0, over one row's 16 conversions | at least 980 codes | 998.98 to 1001.23 codes | ss_85 | transistors, extracted DAC, Cs and comparator |
+| code span for 0 to 4.0 V, after calibration on channel 0, over one row's 16 conversions | at least 980 codes | 998.98 to 1001.06 codes | ss_85 | transistors, extracted DAC, Cs and comparator |
 | transfer error at the eight inputs, each on a near and a far channel | within +-3 LSB | 0.5 to 1.5 LSB | ff_85 | transistors, extracted DAC, Cs and comparator |
-| raw error at the calibration inputs, nominal trims, channel 0 | at most 16 LSB | 3.75 to 4.75 LSB (offset -3.1 to -3.8 LSB, gain -0.31 to +0.11 %) | ss_85 | transistors, extracted DAC, Cs and comparator |
-| model against the near channels at the eight inputs, same trims | within +-1.5 LSB | 0 to 1 code | all but sf_m20 | model and transistors |
+| raw error at the calibration inputs, nominal trims, channel 0 | at most 16 LSB | 3.50 to 4.75 LSB (offset -3.1 to -3.6 LSB, gain -0.31 to +0.08 %) | ss_85 | transistors, extracted DAC, Cs and comparator |
+| model against the near channels at the eight inputs, same trims | within +-1.5 LSB | 0 to 1 code | ss_m20, ss_85, ff_85 | model and transistors |
 | near against far channel at the same input | at most 1 code | 0 to 1 code | ss_m20 | transistors |
 | channel 15's CS node over its 7.5 us hold, pixel held | at most 1.0 mV | 0.014 to 0.385 mV | ff_85 | transistors, extracted Cs |
-| \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.489 to 0.528 LSB, no missing code | ss_85 | model, extracted DAC and Cs |
-| SNDR, 97.17 kHz full-range sine, 4096 samples, met by 99 of 100 seeds | at least 55 dB (58 dB stretch) | 58.82 to 59.62 dB | ff_85 | model |
-| \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.419 to 0.595 LSB, missed at sf_m20 and ff_85 | sf_m20 | model |
+| \|DNL\|, met by 99 of 100 seeds of 0.5 % unit mismatch | at most 0.8 LSB, no missing code | 0.504 to 0.543 LSB, no missing code | ff_85 | model, extracted DAC and Cs |
+| SNDR, 97.17 kHz full-range sine, 4096 samples, met by 99 of 100 seeds | at least 55 dB (58 dB stretch) | 58.71 to 59.63 dB | ff_85 | model |
+| \|INL\|, met by 99 of 100 seeds (stretch) | at most 0.5 LSB | 0.419 to 0.594 LSB, missed at sf_m20 and ff_85 | sf_m20 | model |
 | phase margin of each reference buffer, fed through the ladder and its mux at trim codes 0, 16, 31 | at least 55 deg | 64.6 to 79.5 deg | ss_85 | transistors |
-| comparator decision at 0.16 mV overdrive | at most 12 ns | 0.63 to 2.97 ns | ss_85 | extracted comparator |
+| comparator decision at 0.16 mV overdrive | at most 12 ns | 0.64 to 2.96 ns | ss_85 | extracted comparator |
 | DAC switches' time constant, bits 256 to 16, each half | at most 2.5 ns | 2.17 ns (VREFT), 2.14 ns (VREFB) | ss_85 | transistors, extracted DAC |
 | power from VDD and VDDH at 2 MS/s, single mode | at most 2.4 mW | 0.973 mW | tt only | transistors, logic as cells |
 | comparator noise, input-referred | reported (250 uV stretch) | 99 to 139 uV rms, an estimate from .noise | ff_85 | extracted comparator |
-| comparator offset before trim, sigma of 30 samples | reported | 0.75 mV | tt only | extracted comparator, mismatch |
+| comparator offset before trim, sigma of 30 samples | reported | 0.74 mV | tt only | extracted comparator, mismatch |
 | reference buffers' input offset, sigma of 30 samples | reported | 1.98, 1.80 and 3.85 mV (VREFT, VREFM, VREFB) | tt only | schematic, mismatch |
 | DAC DNL from the extracted weights, no mismatch | at most 0.8 LSB | 0.046 to 0.064 LSB | ff_85 | extracted layout |
 | drawn Cs in units of the drawn DAC's mean unit | 98.5 to 99.5 | 98.72 to 99.01 | ss_m20 | extracted layout |
@@ -227,7 +227,7 @@ block runs that the same bench makes at its corner:
 The model's unit mismatch is 0.5 % per unit, drawn from fixed seeds. The kit gives 0.16 % for the
 8.9 um2 unit (0.47 % over the square root of the area). Static linearity is taken on inputs held until
 the pads repeat from frame to frame. Against the transistors the model gives the same eight codes at
-sf_m20, and differs by one code at one or two of the eight inputs at each of the other corners.
+tt and sf_m20, and differs by one code at one or two of the eight inputs at ss_m20, ss_85 and ff_85.
 
 The pads' memory, from the model bench at each corner:
 
@@ -237,7 +237,7 @@ The pads' memory, from the model bench at each corner:
 | ss_m20 | 0.337, -0.363, -0.267 | -0.585 |
 | ss_85 | 0.368, -0.397, -0.300 | -0.631 |
 | sf_m20 | 0.255, -0.271, -0.195 | -0.441 |
-| ff_85 | 0.205, -0.220, -0.160 | -0.360 |
+| ff_85 | 0.205, -0.220, -0.160 | -0.359 |
 
 The calibration takes this out with the gain and offset.
 
@@ -269,7 +269,7 @@ above, on one axis:
 Three blocks are drawn and signed off on their own, each with its configuration in `signoff/`: DRC in
 KLayout and Magic, LVS, extraction and the block's rows. `make views` writes a LEF abstract of each into
 `build/views/`, which the configuration lists and signoff's LEF check compares with the layout. The sizes
-and pins below are those of the LEF views at commit 5daadf3.
+and pins below are those of the LEF views at commit d5e74fb.
 
 | block | size (um) | pins on met2 | pins on met4 |
 |---|---|---|---|
@@ -305,7 +305,7 @@ The extraction, with its wiring's capacitance, decides more slowly and still wit
 12 ns at ss_85. Its preamplifier gain is 5 to 7 % higher and its noise estimate lower, and its offset
 sigma is lower too; neither difference was traced to its cause. The load on TOP grows by about 50 fF,
 0.4 % of TOP's 13 pF, which the gain trim takes up. The systematic offset from the block runs of the CI
-run above is -0.004 to -0.003 mV at four corners and +0.096 mV at ff_85.
+run above is -0.004 to -0.003 mV at every corner.
 
 ## Area and power
 

@@ -319,6 +319,9 @@ The systematic part is the trim that the calibration chose at each corner in the
 - Fix: a VSS metal 1 shield below the lower link mirrors the ring above the upper one, and both links sit
   0.185 um from their VSS neighbour and 0.24 um from each other. In signoff's pex of commit 5931983 xn
   carries 7.45 fF and xp 7.41 fF, and dp and dn, which cross the shield, 6.03 fF each.
+- The comparator's offset without mismatch, from the model's block run, was +0.096 mV at ff_85 and -0.004
+  to -0.003 mV at the other corners in the CI run of commit 5daadf3. In that of commit d5e74fb it is
+  -0.004 to -0.003 mV at every corner.
 - The planted cross-link slip patches these lines, and the clean-clone run of commit 6d00d4c failed its
   fault check because the patch no longer applied. The patch now draws the second link as a copy of the
   first at the new height, and LVS refuses it again.
@@ -356,4 +359,6 @@ The systematic part is the trim that the calibration chose at each corner in the
   hold read, a fifth of the 0.024 mV hold droop at tt. bypass=1 moves the VREFM pad by 0.13 mV (0.03 LSB
   at PIX), and it gave wrong codes in a whole pass before (the entry on the 52-minute sign-off).
 - Fix: none. Each change above either keeps the cost or moves a figure that a row judges, so the aims
-  stay on the pending list with the figures of the CI run named in the README.
+  stay on the pending list with the figures of the CI run named in the README. In the clean-clone run of
+  commit d5e74fb the same passes, within 0.2 % of the iterations, took 267.8 CPU minutes, and the whole
+  run 64.9 minutes and 409 CPU minutes: the cost of an iteration follows the load on the machine.
