@@ -346,6 +346,7 @@ The systematic part is the trim that the calibration chose at each corner in the
 |---|---|---|---|---|---|
 | none (run twice) | 30,366 | 6,470 | 380 s, 312 s | 25 25 162 | 0.8924650 V |
 | trtol = 7 in place of 1 | 30,366 | 6,470 | 386 s | 25 25 162 | 0.8924650 V |
+| itl4 = 30, and itl4 = 100 | 30,366 | 6,470 | 392 s, 376 s | 25 25 162 | 0.8924650 V |
 | 2 ns step ceiling | 29,012 | 5,951 | 318 s | 25 25 162 | 0.8924650 V |
 | 5 ns step ceiling | 28,400 | 5,710 | 281 s | 25 25 162 | 0.8924650 V |
 | 20 ns step ceiling | 28,309 | 5,687 | 273 s | 25 25 162 | 0.8924650 V |
@@ -353,7 +354,7 @@ The systematic part is the trim that the calibration chose at each corner in the
 | bypass=1 and method=gear | 40,883 | 8,670 | 307 s | 25 25 162 | 0.8923141 V |
 
 - The two runs of the same deck differ by 20 % in analysis time at the same iterations, because the load
-  on the machine changed, so the iterations are the measure. trtol leaves every step where it was, and
+  on the machine changed, so the iterations are the measure. trtol and itl4 leave every step where it was, and
   the steps near each clock edge are set by the breakpoints of the clock and of the logic's bridges. The
   ceilings save at most 7 % of the iterations and move channel 15's CS node by up to 5 uV at its first
   hold read, a fifth of the 0.024 mV hold droop at tt. bypass=1 moves the VREFM pad by 0.13 mV (0.03 LSB
