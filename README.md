@@ -79,12 +79,14 @@ at nominal trims, which is their state in steady running. At tt (vrefm 13, rcal 
 | code | 25 | 162 | 299 | 437 | 587 | 724 | 862 | 999 | 999 | 862 | 724 | 587 | 437 | 299 | 162 | 25 |
 | error (LSB) | +0.5 | 0.0 | -0.5 | 0.0 | 0.0 | -0.5 | 0.0 | -0.5 | -0.5 | 0.0 | -0.5 | 0.0 | 0.0 | -0.5 | 0.0 | +0.5 |
 
-The model, at the same trims, gave the near channels' codes. The calibrated trims
-were vrefm 12 to 14 and rcal 15 or 16 over the corners, the same as the model's own first solve at
-every corner. The largest error, 1.5 LSB, is at 3.950 V at ff_85 (code 1001 on channels 7 and 8). Every frame's CH_ID named the channel that the logic was
-asked to convert. Channel 15's CS node, read before edge 1 of row frames 1 and 15 and stretched to
-its 7.5 us hold, moved 0.385 mV at ff_85, where S_CH leaks into the node, and at most 0.045 mV at the
-other corners. `make hold` and `make crosstalk` take the two sweeps outside CI (datasheet).
+At tt the model, at the same trims, gave the near channels' codes. The calibrated trims were vrefm 12 to
+14 and rcal 15 or 16 over the corners, the same as the model's own first solve at every corner but ff_85,
+where the model took rcal 17 and the circuit's pass at nominal trims rcal 16 (vrefm 12 in both). The
+largest error, 1.5 LSB, is at 3.950 V at ff_85 (code 1001 on channels 7 and 8). Every frame's CH_ID named
+the channel that the logic was asked to convert. Channel 15's CS node, read before edge 1 of row frames 1
+and 15 and stretched to its 7.5 us hold, moved 0.385 mV at ff_85, where S_CH leaks into the node, and at
+most 0.045 mV at the other corners. `make hold` and `make crosstalk` take the two sweeps outside CI
+(datasheet).
 
 The drawn DAC (`layout/prism_cdac.png`) places 512 units and a ring of 100 dummies on a 4.48 by 4.84 um
 pitch. Each half of every split bit is mirrored about the array's centre, with bit 1 and the terminating
@@ -201,7 +203,7 @@ is the long path. Its pass at nominal trims (8 frames) took 20 to 23 minutes und
 pass (17 frames) 31 to 33 minutes, after the pass at nominal trims, since the row takes its trims from
 it. By ngspice's own count the ten passes took 267.8 of the 409 CPU minutes. Both are needed at every
 corner by the rows that they feed: the raw error comes from the first, and the code span, transfer error,
-channel match, hold droop and the model's agreement from the second. Step ceilings of 2 to 20 ns, trtol,
+channel match, hold droop and the model's agreement from the second. Step ceilings of 2 to 20 ns, trtol, itl4,
 bypass and Gear integration were tried on the first three frames of the row at tt, and none cuts the cost
 without moving a judged figure (design notes). The block runs that give the model its parameters cost
 about 5 CPU minutes a set (287 s on one core at tt), and the convert bench, the model bench and the load
