@@ -59,7 +59,10 @@ The converter runs a frame every 500 ns while CLK runs, whether or not its codes
 DAC's load on the reference pads never stops. The pads recover with about 20 Ohm and 100 nF (1.8 to
 2.2 us). After a reset or after CLK has stopped, the first row (8 us, four time constants) must be
 discarded: it starts from unloaded pads, which put the edge of code 962 up to 0.63 LSB away from a row
-in steady running (ss_85), and one row leaves about 0.01 LSB of that.
+in steady running (ss_85), and one row leaves about 0.01 LSB of that. After power-up the pads start
+from 0 V and charge from each buffer's 40 uA output bias into their 100 nF, which takes milliseconds, so
+every row converted before PADT, PADM and PADB have settled must be discarded too. The references'
+power-up time was not simulated, and this datasheet gives no figure for it.
 
 ## Operating conditions
 

@@ -363,3 +363,17 @@ The systematic part is the trim that the calibration chose at each corner in the
   stay on the pending list with the figures of the CI run named in the README. In the clean-clone run of
   commit d5e74fb the same passes, within 0.2 % of the iterations, took 267.8 CPU minutes, and the whole
   run 64.9 minutes and 409 CPU minutes: the cost of an iteration follows the load on the machine.
+
+## The datasheet left out the pads' power-up
+
+- Symptom: the datasheet said when conversions can be trusted after a reset or a stopped clock (discard
+  the first row, 8 us) and nothing of power-up. A user who powers up, releases RST_N and discards one row
+  would convert on pads still far from their levels, and every code would be wrong.
+- Cause: after VDD and VREF14 come up, PADT, PADM and PADB start from 0 V. Each buffer's output stage
+  sources only its class-A 40 uA (XM7 in prism_refbuf_n and prism_refbuf_p), so each pad charges its
+  100 nF at about 0.4 V/ms, and PADT needs about 3.3 ms to reach 1.3 V before it settles. This is
+  arithmetic on the sizes, not a run. The first-row rule covers only the pads' recovery through about
+  20 Ohm in steady running.
+- Fix: the datasheet's Modes section asks for every row converted before the three pads have settled to
+  be discarded, and says that the references' power-up time was not simulated. The circuit is unchanged,
+  because no requirement is missed in steady running.
