@@ -236,7 +236,7 @@ DR-15, as the review names them) found the following.
      - ``make hold`` at ff_85 and ss_85
      - ``make hold`` at ff_85 (commit e84617e, nominal trims): 0.05 V stepped to 4.05 V moved the CS node +1.29 mV and read code 21 against 20 on channel 0; 3.95 V stepped to -0.05 V moved it -6.44 mV and read 995 against 997 on channel 8, two codes low. at ss_85 +0.15 mV and -0.79 mV, each reading the same code as its near channel. Unmet at ff_85; on the pending list
    * - H
-     - after power-up the pads charge from 40 uA into 100 nF for milliseconds, and rows converted meanwhile are wrong
+     - after power-up the pads charge from 40 uA into 100 nF for milliseconds, and rows converted meanwhile carry their error
      - medium
      - the datasheet asks for those rows to be discarded
      - none, the references' power-up was not simulated

@@ -368,7 +368,7 @@ The systematic part is the trim that the calibration chose at each corner in the
 
 - Symptom: the datasheet said when conversions can be trusted after a reset or a stopped clock (discard
   the first row, 8 us) and nothing of power-up. A user who powers up, releases RST_N and discards one row
-  would convert on pads still far from their levels, and every code would be wrong.
+  would convert on pads still far from their levels, and its codes would carry the pads' error.
 - Cause: after VDD and VREF14 come up, PADT, PADM and PADB start from 0 V. Each buffer's output stage
   sources only its class-A 40 uA (XM7 in prism_refbuf_n and prism_refbuf_p), so each pad charges its
   100 nF at about 0.4 V/ms, and PADT needs about 3.3 ms to reach 1.3 V before it settles. This is
